@@ -17,7 +17,7 @@ MODELS = KIT / "libs.tech/ngspice/models"
 OSDI = KIT / "libs.tech/ngspice/osdi"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|simulation interrupted"
                    r"|doAnalyses", re.IGNORECASE)
 
@@ -29,6 +29,12 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
+
+def options():
+    """The [spice] options of the sign-off configuration."""
+    with open(ROOT / "signoff" / "yamgate.toml", "rb") as handle:
+        return tomllib.load(handle).get("spice", {}).get("options", "")
+
 
 def corners():
     """The locked corners, by name."""
@@ -62,7 +68,7 @@ def corner_header(name="tt", process=None, vdd=None, temp=None, res=None, cap=No
         f".lib {MODELS}/cornerCAP.lib cap_{cap}{tail}",
         f".lib {MODELS}/cornerHBT.lib hbt_{hbt}{tail}",
         f".lib {MODELS}/cornerDIO.lib dio_{process if process in ('tt', 'ss', 'ff') else 'tt'}",
-        f".option seed={seed}",
+        f".option seed={seed} {options()}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
@@ -107,12 +113,19 @@ def run(deck, workdir, name="run", timeout=1800):
 
 
 def figures(text):
-    """Lines of the form 'name = number', as floats."""
+    """Lines of the form 'name = number', as floats.
+
+    A name whose last line does not read as a number is left out, so a reader
+    that needs it fails.
+    """
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if match:
-            found[match.group(1)] = float(match.group(2))
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                found.pop(match.group(1), None)
     return found
 
 
@@ -145,7 +158,8 @@ def read_raw(path):
     if complex_data:
         raise SimulationError(f"{path}: complex raw data is not read here")
     body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if body.size < count_vars * count_points:
-        count_points = body.size // count_vars
+    if body.size != count_vars * count_points:
+        raise SimulationError(f"{path}: {body.size} values for {count_vars} vectors "
+                              f"of {count_points} points")
     table = body[:count_vars * count_points].reshape(count_points, count_vars)
     return {name: table[:, column].copy() for column, name in enumerate(names)}

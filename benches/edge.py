@@ -1,0 +1,61 @@
+# ==============================================================================
+# edge.py  First sampling edge after each data transition
+# ==============================================================================
+
+import sys
+
+from yamgate import bench, measure, sim
+
+# runs of 1 to 4 bits, both edge polarities
+LEVELS = [0, 1, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 0, 0, 1, 0, 0]
+
+
+def main():
+    setup = bench.Setup.from_environment()
+    setup.workdir.mkdir(parents=True, exist_ok=True)
+    log = lambda text: print(text, file=sys.stderr)
+
+    code, before, after = bench.trim_search(setup, log)
+    print(f"code = {code}")
+    print(f"posttrim_error_pct = {bench.error_pct(after):.3f}")
+
+    bit_time = 1.0 / bench.TARGET_HZ
+    starts = [0.0] + [bench.START_S + index * bit_time for index in range(len(LEVELS) - 1)]
+    stop = starts[-1] + bit_time
+    raw = setup.workdir / "edge.raw"
+    saves = ["v(din)", "v(rx_clk)", "v(x1.ddin_b)", "v(x1.xcore.gate)"]
+    deck = bench.macro_deck(setup, code, bench.data_points(LEVELS, starts, setup.vdd),
+                            stop, raw, saves, f"first edge at code {code}")
+    sim.run(deck, setup.workdir, name="edge")
+    data = sim.read_raw(raw)
+    time = data["time"]
+
+    # rx_clk must stay low while the ring is held
+    violations = measure.high_while_low(time, data["v(rx_clk)"], data["v(x1.xcore.gate)"],
+                                        setup.vdd)
+    if violations:
+        start, stop = violations[0]
+        raise SystemExit(f"rx_clk high while gate is low, {len(violations)} times, first "
+                         f"from {start * 1e6:.2f} us to {stop * 1e6:.2f} us")
+
+    clock = measure.crossings(time, data["v(rx_clk)"], setup.vdd / 2, "rise", "rx_clk")
+    edges = []
+    for edge in ("rise", "fall"):
+        found = measure.crossings(time, data["v(x1.ddin_b)"], setup.vdd / 2, edge, "ddin_b")
+        edges += [(moment, edge) for moment in found if moment > bench.START_S]
+    edges.sort()
+    errors = measure.first_edge_errors(clock, [moment for moment, _ in edges], bit_time)
+    worst = {}
+    for edge in ("rise", "fall"):
+        chosen = [error for error, (_, kind) in zip(errors, edges) if kind == edge]
+        if not chosen:
+            raise SystemExit(f"no {edge} of ddin_b after the start")
+        worst[edge] = max(chosen)
+    # ddin_b falls after a rising din edge
+    print(f"error_din_rise_pct = {worst['fall']:.3f}")
+    print(f"error_din_fall_pct = {worst['rise']:.3f}")
+    print(f"error_max_pct = {max(worst.values()):.3f}")
+
+
+if __name__ == "__main__":
+    main()

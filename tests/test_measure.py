@@ -1,0 +1,231 @@
+# ==============================================================================
+# test_measure.py  Known-answer tests of the waveform measures
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from yamgate import measure
+from yamgate.measure import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+
+
+def load_case(name):
+    rows = []
+    for line in (CASES / name).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = [field.strip() for field in line.split(",")]
+        rows.append([float(field) if field else float("nan") for field in fields])
+    table = np.array(rows)
+    return table[:, 0], table[:, 1]
+
+
+def square(frequency, stop, rise=1e-6, phase=0.0, points_per_period=400):
+    """A square wave with linear edges, rising through vdd/2 at phase + k/frequency."""
+    time = np.linspace(0.0, stop, int(stop * frequency * points_per_period) + 1)
+    position = ((time - phase) * frequency) % 1.0
+    period = 1.0 / frequency
+    edge = rise / period
+    value = np.where(position < edge / 2, 0.5 + position / edge,
+                     np.where(position < 0.5 - edge / 2, 1.0,
+                              np.where(position < 0.5 + edge / 2, 0.5 - (position - 0.5) / edge,
+                                       np.where(position < 1 - edge / 2, 0.0,
+                                                (position - 1) / edge + 0.5))))
+    return time, VDD * value
+
+
+# ------------------------------------------------------------------------------
+# Edges and periods
+# ------------------------------------------------------------------------------
+
+def test_crossings_known_pulse():
+    time, value = load_case("edges_known.csv")
+    rises = measure.crossings(time, value, VDD / 2, "rise")
+    falls = measure.crossings(time, value, VDD / 2, "fall")
+    assert rises == pytest.approx([10.5e-6], abs=1e-12)
+    assert falls == pytest.approx([60.5e-6], abs=1e-12)
+
+
+def test_crossings_garbled_case_fails():
+    time, value = load_case("edges_garbled.csv")
+    with pytest.raises(MeasurementError):
+        measure.crossings(time, value, VDD / 2, "rise")
+
+
+def test_crossings_rejects_bad_shapes():
+    with pytest.raises(MeasurementError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(MeasurementError):
+        measure.crossings([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(MeasurementError):
+        measure.crossings([0, 1], [0, 1], 0.5, edge="both")
+    with pytest.raises(MeasurementError):
+        measure.crossings([], [], 0.5)
+
+
+def test_frequency_of_10khz_square():
+    time, value = square(10e3, 1.05e-3, phase=20e-6)
+    edges = measure.crossings(time, value, VDD / 2, "rise")
+    assert measure.frequency(edges, 8) == pytest.approx(10e3, rel=1e-4)
+    # half the rate would read 5 kHz; the test must see the difference
+    slow_time, slow_value = square(5e3, 2.1e-3, phase=20e-6)
+    slow = measure.crossings(slow_time, slow_value, VDD / 2, "rise")
+    assert measure.frequency(slow, 8) == pytest.approx(5e3, rel=1e-4)
+
+
+def test_frequency_needs_enough_edges():
+    with pytest.raises(MeasurementError):
+        measure.frequency([1e-4, 2e-4], 4)
+
+
+def test_settled_periods_rejects_drift():
+    steady = np.arange(10) * 100e-6
+    assert measure.settled_periods(steady, 5, 1e-3) == pytest.approx([100e-6] * 5)
+    drifting = np.cumsum(100e-6 * (1 + 0.01 * np.arange(10)))
+    with pytest.raises(MeasurementError):
+        measure.settled_periods(drifting, 5, 1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Averages and settling
+# ------------------------------------------------------------------------------
+
+def test_average_of_ramp_and_step():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([0.0, 2.0, 2.0])
+    assert measure.average(time, value, 0.0, 1.0) == pytest.approx(1.0)
+    assert measure.average(time, value, 0.5, 2.0) == pytest.approx(2.75 / 1.5)
+    assert measure.average(time, value, 1.0, 2.0) == pytest.approx(2.0)
+    with pytest.raises(MeasurementError):
+        measure.average(time, value, 1.5, 3.0)
+
+
+def test_settling_error_of_exponential():
+    time = np.linspace(0, 1e-3, 20001)
+    value = 10e-9 * (1 - np.exp(-time / 20e-6))
+    # 100 us is five time constants: 0.674% below settled
+    error = measure.settling_error_pct(time, value, 100e-6, (0.8e-3, 1e-3))
+    assert error == pytest.approx(100 * np.exp(-5), rel=1e-3)
+    # the same curve read upside down settles from above, with the same distance
+    above = 20e-9 - value
+    assert measure.settling_error_pct(time, above, 100e-6, (0.8e-3, 1e-3)) == pytest.approx(
+        100 * np.exp(-5), rel=1e-3)
+
+
+def test_settling_error_rejects_unsettled_window():
+    time = np.linspace(0, 1e-3, 2001)
+    value = 10e-9 * (1 - np.exp(-time / 400e-6))
+    with pytest.raises(MeasurementError):
+        measure.settling_error_pct(time, value, 200e-6, (0.8e-3, 1e-3))
+
+
+# ------------------------------------------------------------------------------
+# Bits
+# ------------------------------------------------------------------------------
+
+BITS = [0, 1, 1, 0, 1, 0, 0, 0]
+BIT_TIME = 100e-6
+DELAY = 6e-6
+STARTS = np.arange(len(BITS)) * BIT_TIME
+
+
+def centred_samples(bits=BITS):
+    return [(start + DELAY + BIT_TIME / 2, bit) for start, bit in zip(STARTS, bits)]
+
+
+def test_bit_errors_clean_pattern():
+    assert measure.bit_errors(centred_samples(), STARTS, BIT_TIME, BITS, DELAY) == 0
+
+
+def test_bit_errors_inverted_data_counts_every_bit():
+    inverted = [(moment, 1 - bit) for moment, bit in centred_samples()]
+    assert measure.bit_errors(inverted, STARTS, BIT_TIME, BITS, DELAY) == len(BITS)
+
+
+def test_bit_errors_dead_clock_counts_every_bit():
+    assert measure.bit_errors([], STARTS, BIT_TIME, BITS, DELAY) == len(BITS)
+
+
+def test_bit_errors_spare_and_missing_samples():
+    samples = centred_samples()
+    spare = samples + [(STARTS[2] + DELAY + 0.9 * BIT_TIME, 1)]
+    assert measure.bit_errors(spare, STARTS, BIT_TIME, BITS, DELAY) == 1
+    missing = samples[:5] + samples[6:]
+    assert measure.bit_errors(missing, STARTS, BIT_TIME, BITS, DELAY) == 1
+
+
+def test_bit_errors_sample_before_delayed_bit_belongs_to_previous():
+    # sampled 1 us after the input edge of bit 1, before the delayed edge
+    early = centred_samples()
+    early[1] = (STARTS[1] + 1e-6, 1)
+    assert measure.bit_errors(early, STARTS, BIT_TIME, BITS, DELAY) == 2
+
+
+def test_bit_errors_half_rate_clock():
+    half = [pair for index, pair in enumerate(centred_samples()) if index % 2 == 0]
+    assert measure.bit_errors(half, STARTS, BIT_TIME, BITS, DELAY) == len(BITS) // 2
+
+
+def test_bit_errors_rejects_garbled_pattern():
+    with pytest.raises(MeasurementError):
+        measure.bit_errors(centred_samples(), STARTS, BIT_TIME, [0, 2, 1, 0, 1, 0, 0, 0], DELAY)
+    with pytest.raises(MeasurementError):
+        measure.bit_errors(centred_samples(), STARTS[:-1], BIT_TIME, BITS, DELAY)
+    with pytest.raises(MeasurementError):
+        measure.bit_errors(centred_samples(), STARTS, BIT_TIME, BITS, BIT_TIME)
+
+
+def test_sampled_bits_reads_after_edge():
+    clock_time, clock = square(10e3, 0.5e-3, rise=20e-9, phase=50e-6)
+    data_time = np.array([0, 120e-6, 120.1e-6, 330e-6, 330.1e-6, 0.5e-3])
+    data = VDD * np.array([0, 0, 1, 1, 0, 0])
+    pairs = measure.sampled_bits(clock_time, clock, data_time, data, VDD, 1e-6)
+    assert [bit for _, bit in pairs] == [0, 1, 1, 0, 0]
+    assert pairs[0][0] == pytest.approx(50e-6, abs=1e-8)
+
+
+def test_sampled_bits_marks_undecided_level():
+    clock_time, clock = square(10e3, 0.2e-3, rise=20e-9, phase=50e-6)
+    data_time = np.array([0, 0.2e-3])
+    data = np.array([0.6, 0.6])
+    assert [bit for _, bit in measure.sampled_bits(clock_time, clock, data_time, data,
+                                                   VDD, 1e-6)] == [None, None]
+
+
+# ------------------------------------------------------------------------------
+# First edge and reset
+# ------------------------------------------------------------------------------
+
+def test_first_edge_errors_known_offsets():
+    data_edges = [100e-6, 300e-6]
+    clock_edges = [150e-6 + 3e-6, 250e-6, 350e-6 - 7e-6, 450e-6]
+    assert measure.first_edge_errors(clock_edges, data_edges, BIT_TIME) == pytest.approx([3.0, 7.0])
+    # the worst is the same whichever edge carries it
+    swapped = [150e-6 + 7e-6, 250e-6, 350e-6 - 3e-6, 450e-6]
+    assert max(measure.first_edge_errors(swapped, data_edges, BIT_TIME)) == pytest.approx(7.0)
+    assert max(measure.first_edge_errors(clock_edges, data_edges, BIT_TIME)) == pytest.approx(7.0)
+
+
+def test_first_edge_full_period_late_is_caught():
+    # a clock whose first edge comes a whole period (not half) after the edge
+    errors = measure.first_edge_errors([200e-6], [100e-6], BIT_TIME)
+    assert errors == pytest.approx([50.0])
+
+
+def test_first_edge_missing_clock_is_100_percent():
+    assert measure.first_edge_errors([], [100e-6], BIT_TIME) == [100.0]
+    with pytest.raises(MeasurementError):
+        measure.first_edge_errors([1e-4], [], BIT_TIME)
+
+
+def test_high_while_low_finds_interval():
+    time = np.linspace(0, 10, 11)
+    gate = np.array([1, 1, 0, 0, 0, 1, 1, 1, 1, 1, 1]) * VDD
+    clock = np.array([0, 1, 1, 0, 0, 0, 1, 1, 0, 0, 0]) * VDD
+    assert measure.high_while_low(time, clock, gate, VDD) == [(2.0, 2.0)]
+    assert measure.high_while_low(time, clock * 0, gate, VDD) == []

@@ -1,0 +1,221 @@
+# ==============================================================================
+# bench.py  Whole-macro transients and the transistor-level trim search
+# ==============================================================================
+
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from yamgate import measure, sim
+
+TARGET_HZ = 10e3
+RESET_CODE = 109
+OFFSET_UNITS = 112
+LEAVES = ("yref", "ydac", "ycore", "ytrim")
+
+# input drive
+SOURCE_OHM = 20e3
+DATA_EDGE_S = 1e-6
+LOGIC_EDGE_S = 10e-9
+LOGIC_OHM = 10e3
+OUTPUT_LOAD_F = 10e-15
+
+# run plan
+LOAD_END_S = 6e-6
+START_S = 150e-6
+SAMPLE_SETTLE_S = 2e-6
+RING_PERIODS = 6
+SEARCH_RUNS = 12
+
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Setup:
+    """Where the models and cells come from, and where runs go."""
+    header: str
+    netlist: str
+    workdir: Path
+    vdd: float
+    corner: str
+
+    @classmethod
+    def from_environment(cls, default_corner="tt", workdir=None):
+        """Inside a sign-off command bench, its header and netlist; else the
+        project's own files at a locked corner."""
+        if "SIGNOFF_HEADER" in os.environ:
+            if "SIGNOFF_NETLIST" not in os.environ or "SIGNOFF_DIR" not in os.environ:
+                raise RuntimeError("sign-off environment is incomplete")
+            return cls(header=f".include {os.environ['SIGNOFF_HEADER']}\n",
+                       netlist=f".include {os.environ['SIGNOFF_NETLIST']}\n",
+                       workdir=Path(os.environ["SIGNOFF_DIR"]),
+                       vdd=float(os.environ["SIGNOFF_VDD"]),
+                       corner=os.environ.get("SIGNOFF_CORNER", "?"))
+        header, corner = sim.corner_header(default_corner)
+        return cls(header=header, netlist=sim.cells(*LEAVES, stdcells=True),
+                   workdir=Path(workdir or sim.ROOT / "build" / "bench" / default_corner),
+                   vdd=float(corner["vdd"]), corner=default_corner)
+
+
+def bits_of(code):
+    if not 0 <= code <= 255:
+        raise ValueError(f"code {code} is outside 0 to 255")
+    return [(code >> bit) & 1 for bit in range(8)]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
+
+
+def data_points(levels, starts, vdd, edge=DATA_EDGE_S):
+    """PWL corners of a data waveform that takes levels[k] from starts[k] on."""
+    points = [(0.0, levels[0] * vdd)]
+    for level, previous, start in zip(levels[1:], levels[:-1], starts[1:]):
+        if level != previous:
+            points.append((start - edge / 2, previous * vdd))
+            points.append((start + edge / 2, level * vdd))
+    return points
+
+
+def macro_deck(setup, code, din_points, stop, raw, saves, title):
+    """The whole macro with its held code loaded through trim_in and trim_load."""
+    vdd = setup.vdd
+    trim = "\n".join(
+        f"Vtrim{bit} trim_src{bit} 0 {value * vdd}\nRtrim{bit} trim_src{bit} trim_in{bit} {LOGIC_OHM:g}"
+        for bit, value in enumerate(bits_of(code)))
+    load = pwl([(0, 0), (1e-6, 0), (1e-6 + LOGIC_EDGE_S, vdd),
+                (LOAD_END_S - LOGIC_EDGE_S, vdd), (LOAD_END_S, 0)])
+    pins = ("din pd stby cal_en " + " ".join(f"trim_in{bit}" for bit in range(8))
+            + " trim_load " + " ".join(f"trim_out{bit}" for bit in range(8))
+            + " ref_clk cal_done cal_timeout rx_clk rx_data vdda vddd vddc 0")
+    return f"""{title}
+{setup.header}
+{setup.netlist}
+.include {sim.ROOT / 'spice' / 'yamgate.spice'}
+
+* supplies, one ammeter each
+Vvdda  vdda  0  {vdd}
+Vvddd  vddd  0  {vdd}
+Vvddc  vddc  0  {vdd}
+
+* data from the comparator, real edges through its output resistance
+Vdin   din_src  0  {pwl(din_points)}
+Rdin   din_src  din  {SOURCE_OHM:g}
+
+* mode pins held low, ref_clk idle
+Vpd    pd_src    0  0
+Rpd    pd_src    pd  {LOGIC_OHM:g}
+Vstby  stby_src  0  0
+Rstby  stby_src  stby  {LOGIC_OHM:g}
+Vcal   cal_src   0  0
+Rcal   cal_src   cal_en  {LOGIC_OHM:g}
+Vref   ref_src   0  0
+Rref   ref_src   ref_clk  {LOGIC_OHM:g}
+
+* held code through trim_in and trim_load
+{trim}
+Vload  load_src  0  {pwl([(t, v) for t, v in load])}
+Rload  load_src  trim_load  {LOGIC_OHM:g}
+
+X1  {pins}  yamgate
+
+* outputs into the next stage's input
+Cclk   rx_clk   0  {OUTPUT_LOAD_F:g}
+Cdata  rx_data  0  {OUTPUT_LOAD_F:g}
+
+.control
+save {' '.join(saves)}
+tran 20n {stop:.9g} 0 {min(1e-6, stop / 2000):.3g}
+write {raw} {' '.join(saves)}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Free-running frequency and trim search
+# ------------------------------------------------------------------------------
+
+def ring_frequency(setup, code, log=print):
+    """Free-running rx_clk frequency at one held code, din held low."""
+    expected_period = 1.0 / TARGET_HZ
+    stop = START_S + (RING_PERIODS + 3) * expected_period * 1.6
+    raw = setup.workdir / f"ring_{code}.raw"
+    deck = macro_deck(setup, code, [(0.0, 0.0)], stop, raw, ["v(rx_clk)"],
+                      f"free-running frequency at code {code}")
+    sim.run(deck, setup.workdir, name=f"ring_{code}")
+    data = sim.read_raw(raw)
+    edges = measure.crossings(data["time"], data["v(rx_clk)"], setup.vdd / 2, "rise", "rx_clk")
+    edges = edges[edges > START_S]
+    measure.settled_periods(edges, RING_PERIODS, 2e-3)
+    frequency = measure.frequency(edges, RING_PERIODS)
+    log(f"# code {code}: {frequency:.2f} Hz")
+    return frequency
+
+
+def trim_search(setup, log=print):
+    """Smallest code whose free-running frequency is at least the target.
+
+    Frequency goes nearly as (112 + code), so one run at the reset code gives
+    the first guess; neighbours are then run until the boundary is found.
+    Returns the code and the frequencies at the reset code and at the code.
+    """
+    measured = {RESET_CODE: ring_frequency(setup, RESET_CODE, log)}
+    guess = math.ceil((OFFSET_UNITS + RESET_CODE) * TARGET_HZ / measured[RESET_CODE]
+                      - OFFSET_UNITS)
+    code = min(max(guess, 0), 255)
+    for _ in range(SEARCH_RUNS):
+        if code not in measured:
+            measured[code] = ring_frequency(setup, code, log)
+        if measured[code] >= TARGET_HZ:
+            if code == 0:
+                break
+            if code - 1 not in measured:
+                measured[code - 1] = ring_frequency(setup, code - 1, log)
+            if measured[code - 1] < TARGET_HZ:
+                break
+            code -= 1
+        else:
+            if code == 255:
+                break
+            code += 1
+    else:
+        raise RuntimeError(f"trim search did not end in {SEARCH_RUNS} runs")
+    return code, measured[RESET_CODE], measured[code]
+
+
+def error_pct(frequency):
+    return 100.0 * (frequency / TARGET_HZ - 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Pattern
+# ------------------------------------------------------------------------------
+
+PREAMBLE = [1, 0, 1]
+PATTERN = ([0] + [1] * 12 + [0] * 12 + [1, 0, 1, 1, 0, 0, 1])
+TAIL_BITS = 2
+
+
+def delay_of(din_time, din, ddin_time, ddin, vdd):
+    """Median delay from din edges to the matching (inverted) ddin_b edges."""
+    delays = []
+    for din_edge, ddin_edge in (("rise", "fall"), ("fall", "rise")):
+        sources = measure.crossings(din_time, din, vdd / 2, din_edge, "din")
+        targets = measure.crossings(ddin_time, ddin, vdd / 2, ddin_edge, "ddin_b")
+        for source in sources:
+            later = targets[targets > source]
+            if later.size:
+                delays.append(later[0] - source)
+    if not delays:
+        raise measure.MeasurementError("no din edge reached ddin_b")
+    return float(np.median(delays))

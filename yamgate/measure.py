@@ -1,0 +1,213 @@
+# ==============================================================================
+# measure.py  Edges, periods, bit errors and settling from waveforms
+# ==============================================================================
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform checks
+# ------------------------------------------------------------------------------
+
+def waveform(time, value, name="waveform"):
+    """Both vectors as float arrays, after the checks every measure relies on."""
+    try:
+        time = np.asarray(time, dtype=float)
+        value = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise MeasurementError(f"{name}: not numeric") from exc
+    if time.ndim != 1 or value.ndim != 1 or time.size != value.size:
+        raise MeasurementError(f"{name}: time and value differ in shape")
+    if time.size < 2:
+        raise MeasurementError(f"{name}: fewer than two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError(f"{name}: holds NaN or infinity")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{name}: time runs backwards")
+    return time, value
+
+
+# ------------------------------------------------------------------------------
+# Edges and periods
+# ------------------------------------------------------------------------------
+
+def crossings(time, value, level, edge="rise", name="waveform"):
+    """Times at which the waveform crosses level, linearly interpolated."""
+    time, value = waveform(time, value, name)
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"{name}: edge must be rise or fall, not {edge!r}")
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def level_at(time, value, moments, name="waveform"):
+    """Waveform values at the given moments, linearly interpolated."""
+    time, value = waveform(time, value, name)
+    moments = np.asarray(moments, dtype=float)
+    if moments.size and (moments.min() < time[0] or moments.max() > time[-1]):
+        raise MeasurementError(f"{name}: a moment lies outside the waveform")
+    return np.interp(moments, time, value)
+
+
+def frequency(edges, count):
+    """Mean frequency over the last count periods of a list of rising edges."""
+    edges = np.asarray(edges, dtype=float)
+    if count < 1:
+        raise MeasurementError("frequency: count must be at least 1")
+    if edges.size < count + 1:
+        raise MeasurementError(f"frequency: {edges.size} edges, {count + 1} needed")
+    span = edges[-1] - edges[-1 - count]
+    if span <= 0:
+        raise MeasurementError("frequency: edges are not increasing")
+    return count / span
+
+
+def settled_periods(edges, count, tolerance):
+    """Last count periods, checked to agree within tolerance (a fraction)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < count + 1:
+        raise MeasurementError(f"settling: {edges.size} edges, {count + 1} needed")
+    periods = np.diff(edges[-1 - count:])
+    spread = (periods.max() - periods.min()) / periods.mean()
+    if spread > tolerance:
+        raise MeasurementError(f"settling: periods still move by {100 * spread:.3f}%")
+    return periods
+
+
+def settling_error_pct(time, value, moment, window, name="waveform"):
+    """Distance of the value at moment from its settled mean, in percent.
+
+    The settled mean is taken over window (start, stop); the window's two halves
+    must agree to a tenth of the reported error's resolution (0.05%), else the
+    value has not settled and the measure fails.
+    """
+    time, value = waveform(time, value, name)
+    start, stop = window
+    if not time[0] <= moment <= time[-1] or not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"{name}: moment or window outside the waveform")
+    middle = 0.5 * (start + stop)
+    first = average(time, value, start, middle, name)
+    second = average(time, value, middle, stop, name)
+    settled = 0.5 * (first + second)
+    if settled == 0:
+        raise MeasurementError(f"{name}: settled value is zero")
+    if abs(second - first) > 5e-4 * abs(settled):
+        raise MeasurementError(f"{name}: not settled in the window "
+                               f"({first:.6g} then {second:.6g})")
+    return 100.0 * abs(np.interp(moment, time, value) / settled - 1.0)
+
+
+def average(time, value, start, stop, name="waveform"):
+    """Time average of the waveform between start and stop (trapezoids)."""
+    time, value = waveform(time, value, name)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"{name}: averaging window outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(grid)) / (stop - start))
+
+
+# ------------------------------------------------------------------------------
+# Bits
+# ------------------------------------------------------------------------------
+
+def bit_errors(samples, bit_starts, bit_time, bits, delay):
+    """Pattern bits not received exactly once with their value.
+
+    samples holds (time, value) pairs, one for each rising edge of the recovered
+    clock, with the value that the sampler took at that edge. Bit k of the
+    pattern starts at bit_starts[k] at the macro's input; the sampler sees it
+    delayed by delay, so a sample of bit k lies in
+    [bit_starts[k] + delay, bit_starts[k] + delay + bit_time).
+    """
+    bit_starts = np.asarray(bit_starts, dtype=float)
+    if bit_starts.size != len(bits):
+        raise MeasurementError("bit errors: one start time is needed for each bit")
+    if bit_time <= 0 or delay < 0 or delay >= bit_time:
+        raise MeasurementError("bit errors: delay must lie within one bit time")
+    for bit in bits:
+        if bit not in (0, 1):
+            raise MeasurementError(f"bit errors: pattern bit {bit!r} is not 0 or 1")
+    errors = 0
+    for start, bit in zip(bit_starts, bits):
+        low, high = start + delay, start + delay + bit_time
+        values = [value for moment, value in samples if low <= moment < high]
+        if len(values) != 1 or values[0] != bit:
+            errors += 1
+    return errors
+
+
+def sampled_bits(clock_time, clock, data_time, data, vdd, settle):
+    """The sampler's output after each rising clock edge, as (edge, bit) pairs.
+
+    The value is read settle seconds after the edge, once the flop's output
+    has moved, and it must lie within 20% of a rail.
+    """
+    edges = crossings(clock_time, clock, vdd / 2, "rise", "rx_clk")
+    data_time, data = waveform(data_time, data, "rx_data")
+    edges = edges[edges + settle <= data_time[-1]]
+    values = level_at(data_time, data, edges + settle, "rx_data")
+    pairs = []
+    for edge, value in zip(edges, values):
+        if value > 0.8 * vdd:
+            pairs.append((float(edge), 1))
+        elif value < 0.2 * vdd:
+            pairs.append((float(edge), 0))
+        else:
+            pairs.append((float(edge), None))
+    return pairs
+
+
+def first_edge_errors(clock_edges, data_edges, bit_time):
+    """Distance of the first clock edge after each delayed data edge from the
+    delayed bit's centre, in percent of a bit, one figure for each data edge.
+
+    A data edge with no clock edge before the next data edge (or the end)
+    gives 100%.
+    """
+    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
+    data_edges = np.sort(np.asarray(data_edges, dtype=float))
+    if data_edges.size == 0:
+        raise MeasurementError("first edge: no data edge")
+    if bit_time <= 0:
+        raise MeasurementError("first edge: bit time must be positive")
+    errors = []
+    for index, edge in enumerate(data_edges):
+        limit = data_edges[index + 1] if index + 1 < data_edges.size else np.inf
+        after = clock_edges[(clock_edges > edge) & (clock_edges < limit)]
+        if after.size == 0:
+            errors.append(100.0)
+            continue
+        centre = edge + bit_time / 2
+        errors.append(100.0 * abs(after[0] - centre) / bit_time)
+    return errors
+
+
+def high_while_low(time, clock, gate, vdd):
+    """Intervals (start, stop) in which the clock is high while gate is low."""
+    time, clock = waveform(time, clock, "rx_clk")
+    _, gate = waveform(time, gate, "gate")
+    bad = (clock > vdd / 2) & (gate < vdd / 2)
+    intervals = []
+    index = 0
+    while index < bad.size:
+        if bad[index]:
+            stop = index
+            while stop + 1 < bad.size and bad[stop + 1]:
+                stop += 1
+            intervals.append((float(time[index]), float(time[stop])))
+            index = stop + 1
+        else:
+            index += 1
+    return intervals
