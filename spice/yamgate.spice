@@ -34,10 +34,11 @@ Xtrim  rx_clk  ddin_b  rx_data
 * ------------------------------------------------------------------------------
 * Calibration logic port
 * ------------------------------------------------------------------------------
-* ycal is not part of this netlist yet. Tie devices hold its outputs low, so the
-* held code comes from trim_in and the calibration pins read 0.
-XMtie0  cal_low      vddc  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-XMtie1  cal_done     vddc  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-XMtie2  cal_timeout  vddc  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+* ycal is not part of this netlist yet. Tie devices on vddd hold its outputs low,
+* so the held code comes from trim_in and the calibration pins read 0, with vddc
+* on or cut.
+XMtie0  cal_low      vddd  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+XMtie1  cal_done     vddd  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+XMtie2  cal_timeout  vddd  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
 
 .ends yamgate

@@ -1,0 +1,72 @@
+pdcur power-down supply currents of the whole macro
+* ==============================================================================
+* pdcur.sp  Power-down current of the analog and logic supplies
+* ==============================================================================
+
+.include ../spice/yamgate.spice
+
+* ------------------------------------------------------------------------------
+* Supplies, one ammeter each
+* ------------------------------------------------------------------------------
+Vvdda  vdda  0  {vdd}
+Vvddd  vddd  0  {vdd}
+Vvddc  vddc  0  {vdd}
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+* din held low through the comparator's output resistance
+Vdin   din_src   0  0
+Rdin   din_src   din  20k
+
+* pd rises once the code is held
+Vpd    pd_src    0  pwl(0 0 8u 0 8.01u {vdd})
+Rpd    pd_src    pd  10k
+Vstby  stby_src  0  0
+Rstby  stby_src  stby  10k
+Vcal   cal_src   0  0
+Rcal   cal_src   cal_en  10k
+Vref   ref_src   0  0
+Rref   ref_src   ref_clk  10k
+
+* held code 109 (0x6D)
+Vtrim0  trim_src0  0  {vdd}
+Vtrim1  trim_src1  0  0
+Vtrim2  trim_src2  0  {vdd}
+Vtrim3  trim_src3  0  {vdd}
+Vtrim4  trim_src4  0  0
+Vtrim5  trim_src5  0  {vdd}
+Vtrim6  trim_src6  0  {vdd}
+Vtrim7  trim_src7  0  0
+Rtrim0  trim_src0  trim_in0  10k
+Rtrim1  trim_src1  trim_in1  10k
+Rtrim2  trim_src2  trim_in2  10k
+Rtrim3  trim_src3  trim_in3  10k
+Rtrim4  trim_src4  trim_in4  10k
+Rtrim5  trim_src5  trim_in5  10k
+Rtrim6  trim_src6  trim_in6  10k
+Rtrim7  trim_src7  trim_in7  10k
+Vload  load_src  0  pwl(0 0 1u 0 1.01u {vdd} 5.99u {vdd} 6u 0)
+Rload  load_src  trim_load  10k
+
+* ------------------------------------------------------------------------------
+* Macro and its loads
+* ------------------------------------------------------------------------------
+X1  din pd stby cal_en
++   trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 trim_load
++   trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
++   ref_clk cal_done cal_timeout rx_clk rx_data vdda vddd vddc 0  yamgate
+
+Cclk   rx_clk   0  10f
+Cdata  rx_data  0  10f
+
+* ------------------------------------------------------------------------------
+* Currents at the end of the power-down window
+* ------------------------------------------------------------------------------
+.tran 0.1u 500u 0 2u
+.meas tran analog_a  avg i(Vvdda) from=400u to=500u
+.meas tran logic_a   avg i(Vvddd) from=400u to=500u
+.meas tran analog_na param='-analog_a * 1e9'
+.meas tran logic_na  param='-logic_a * 1e9'
+
+.end

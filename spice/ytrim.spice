@@ -1,0 +1,84 @@
+* ==============================================================================
+* ytrim.spice  Always-on held code, code gate and sampler
+* ==============================================================================
+
+.subckt ytrim rx_clk ddin_b rx_data
++ trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 trim_load
++ trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
++ cal_en ref_clk c0 c1 c2 c3 c4 c5 c6 c7
++ cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_code6 cal_code7
++ cal_load cal_ref_clk cal_ring_clk vddd vddc vss
+
+* Every cell runs on vddd. vddc is only the domain of the cal_* inputs and may
+* be cut while cal_en is low, so no cell here is powered from it.
+
+* ------------------------------------------------------------------------------
+* Latch strobe
+* ------------------------------------------------------------------------------
+* cal_load only counts while cal_en is high, so a floating cal_load from a cut
+* vddc cannot open the latches.
+Xload   load  cal_en  cal_load  trim_load  vddd  vss  sg13g2_a21o_1
+
+* ------------------------------------------------------------------------------
+* Held code
+* ------------------------------------------------------------------------------
+* Load select is trim_in with cal_en low and the gated code with cal_en high.
+* cal_load must fall before cal_en does, because both flip the latch input.
+Xsel0   next0  trim_in0  c0  cal_en  vddd  vss  sg13g2_mux2_1
+Xsel1   next1  trim_in1  c1  cal_en  vddd  vss  sg13g2_mux2_1
+Xsel2   next2  trim_in2  c2  cal_en  vddd  vss  sg13g2_mux2_1
+Xsel3   next3  trim_in3  c3  cal_en  vddd  vss  sg13g2_mux2_1
+Xsel4   next4  trim_in4  c4  cal_en  vddd  vss  sg13g2_mux2_1
+Xsel5   next5  trim_in5  c5  cal_en  vddd  vss  sg13g2_mux2_1
+Xsel6   next6  trim_in6  c6  cal_en  vddd  vss  sg13g2_mux2_1
+Xsel7   next7  trim_in7  c7  cal_en  vddd  vss  sg13g2_mux2_1
+
+* latches, not flops, for leakage
+Xhold0  trim_out0  next0  load  vddd  vss  sg13g2_dlhq_1
+Xhold1  trim_out1  next1  load  vddd  vss  sg13g2_dlhq_1
+Xhold2  trim_out2  next2  load  vddd  vss  sg13g2_dlhq_1
+Xhold3  trim_out3  next3  load  vddd  vss  sg13g2_dlhq_1
+Xhold4  trim_out4  next4  load  vddd  vss  sg13g2_dlhq_1
+Xhold5  trim_out5  next5  load  vddd  vss  sg13g2_dlhq_1
+Xhold6  trim_out6  next6  load  vddd  vss  sg13g2_dlhq_1
+Xhold7  trim_out7  next7  load  vddd  vss  sg13g2_dlhq_1
+
+* ------------------------------------------------------------------------------
+* Isolation and DAC code gate
+* ------------------------------------------------------------------------------
+* cal_code reaches no cell but these. In mux2_1 the unselected input is stacked
+* with an off device on both rails, so a floating cal_code draws no crowbar
+* current while cal_en is low.
+Xgate0  c0  trim_out0  cal_code0  cal_en  vddd  vss  sg13g2_mux2_1
+Xgate1  c1  trim_out1  cal_code1  cal_en  vddd  vss  sg13g2_mux2_1
+Xgate2  c2  trim_out2  cal_code2  cal_en  vddd  vss  sg13g2_mux2_1
+Xgate3  c3  trim_out3  cal_code3  cal_en  vddd  vss  sg13g2_mux2_1
+Xgate4  c4  trim_out4  cal_code4  cal_en  vddd  vss  sg13g2_mux2_1
+Xgate5  c5  trim_out5  cal_code5  cal_en  vddd  vss  sg13g2_mux2_1
+Xgate6  c6  trim_out6  cal_code6  cal_en  vddd  vss  sg13g2_mux2_1
+Xgate7  c7  trim_out7  cal_code7  cal_en  vddd  vss  sg13g2_mux2_1
+
+* ------------------------------------------------------------------------------
+* Calibration clocks
+* ------------------------------------------------------------------------------
+* ref_clk drives the clock inverter of lgcp_1 directly, unlike cal_code and
+* cal_load. Its pad must hold it low while vddc is cut to avoid crowbar current.
+Xrefgate   cal_ref_clk   ref_clk  cal_en  vddd  vss  sg13g2_lgcp_1
+Xringgate  cal_ring_clk  rx_clk   cal_en  vddd  vss  sg13g2_lgcp_1
+
+* ------------------------------------------------------------------------------
+* Data sampler
+* ------------------------------------------------------------------------------
+* Q_N restores the polarity of din from ddin_b.
+Xsample  sample  rx_data  rx_clk  ddin_b  tie_hi  vddd  vss  sg13g2_dfrbp_1
+Xtie     tie_hi  vddd  vss  sg13g2_tiehi
+
+* ------------------------------------------------------------------------------
+* Wire loads, estimated
+* ------------------------------------------------------------------------------
+* cal_en spans every bit, the clock gates and the strobe
+XCen     cal_en  vss  cparasitic  c=10f
+XCload   load    vss  cparasitic  c=5f
+XCclk    rx_clk  vss  cparasitic  c=3f
+
+.ends ytrim
