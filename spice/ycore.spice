@@ -1,0 +1,54 @@
+* ==============================================================================
+* ycore.spice  Timing core: gated ring, delay stage, square-up
+* ==============================================================================
+
+.include ystage.spice
+.include ysquare.spice
+.include yxnor.spice
+.include ymirror.spice
+
+.subckt ycore din iin cal_en stby pd rx_clk ddin_b vdda vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+Xmirror  iin  pd  vbn  vbp  vbn3  vbp3  vdda  vss  ymirror
+
+* ------------------------------------------------------------------------------
+* Data path
+* ------------------------------------------------------------------------------
+Xsqdin   din     din_b   pd    vbn   vbp   vdda  vss  ysquare
+
+* Delay stage, the same cell as the ring on the x3 lines, reset pair off
+Xdelay   din_b   ddly    vdda  vss   vbn3  vbp3  vdda  vss  ystage
+Xsqdly   ddly    ddin_b  pd    vbn   vbp   vdda  vss  ysquare
+
+Xxnor    din_b   ddin_b  cal_en  stby  pd  gate  gate_b  vdda  vss  yxnor
+
+* ------------------------------------------------------------------------------
+* Ring, held at o1 o2 o3 = 1 0 1 while gate is low
+* ------------------------------------------------------------------------------
+* While held, Xring1 pulls against its reset with 2 iin. That is about 1 nA on
+* average at 10 kbps, but 18 nA for as long as stby is asserted.
+Xring1   o3   o1   gate  vss     vbn  vbp  vdda  vss  ystage
+Xring2   o1   o2   vdda  gate_b  vbn  vbp  vdda  vss  ystage
+Xring3   o2   o3   gate  vss     vbn  vbp  vdda  vss  ystage
+
+Xsqclk   o3   rx_clk  pd    vbn  vbp  vdda  vss  ysquare
+
+* ------------------------------------------------------------------------------
+* Wire loads, estimated
+* ------------------------------------------------------------------------------
+XCo1     o1      vss  cparasitic  c=2f
+XCo2     o2      vss  cparasitic  c=2f
+XCo3     o3      vss  cparasitic  c=2f
+XCgate   gate    vss  cparasitic  c=4f
+XCgateb  gate_b  vss  cparasitic  c=2f
+XCvbn    vbn     vss  cparasitic  c=4f
+XCvbp    vbp     vdda cparasitic  c=4f
+XCdinb   din_b   vss  cparasitic  c=2f
+XCddly   ddly    vss  cparasitic  c=2f
+XCclk    rx_clk  vss  cparasitic  c=2f
+XCddinb  ddin_b  vss  cparasitic  c=2f
+
+.ends ycore
