@@ -14,14 +14,21 @@
 * ------------------------------------------------------------------------------
 Xmirror  iin  pd  vbn  vbp  vbn3  vbp3  vdda  vss  ymirror
 
+* The square-up limits take their gate lines through an RC of about 0.14 us,
+* so their gate charge at each data edge does not kick the ring's own lines.
+XRSN     vbn   vbns  vss   rhigh     w=0.50u  l=100.0u
+XRSP     vbp   vbps  vss   rhigh     w=0.50u  l=100.0u
+XCSN     vbns  vss   cap_cmim      w=18.00u  l=18.00u
+XCSP     vbps  vdda  cap_cmim      w=18.00u  l=18.00u
+
 * ------------------------------------------------------------------------------
 * Data path
 * ------------------------------------------------------------------------------
-Xsqdin   din     din_b   pd    vbn   vbp   vdda  vss  ysquare
+Xsqdin   din     din_b   pd    vbns  vbps  vdda  vss  ysquare
 
 * Delay stage, the same cell as the ring on the x3 lines, reset pair off
 Xdelay   din_b   ddly    vdda  vss   vbn3  vbp3  vdda  vss  ystage
-Xsqdly   ddly    ddin_b  pd    vbn   vbp   vdda  vss  ysquare
+Xsqdly   ddly    ddin_b  pd    vbns  vbps  vdda  vss  ysquare
 
 Xxnor    din_b   ddin_b  cal_en  stby  pd  gate  gate_b  vdda  vss  yxnor
 
@@ -34,7 +41,7 @@ Xring1   o3   o1   gate  vss     vbn  vbp  vdda  vss  ystage
 Xring2   o1   o2   vdda  gate_b  vbn  vbp  vdda  vss  ystage
 Xring3   o2   o3   gate  vss     vbn  vbp  vdda  vss  ystage
 
-Xsqclk   o3   rx_clk  pd    vbn  vbp  vdda  vss  ysquare
+Xsqclk   o3   rx_clk  pd    vbns vbps vdda  vss  ysquare
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated

@@ -24,10 +24,14 @@ LOGIC_OHM = 10e3
 OUTPUT_LOAD_F = 10e-15
 
 # run plan
-LOAD_END_S = 6e-6
-START_S = 150e-6
+SUPPLY_RAMP_S = 2e-6
+LOAD_START_S = 10e-6
+LOAD_END_S = 16e-6
+RELEASE_S = 20e-6
+MAX_STEP_S = 0.1e-6
+START_S = 120e-6
 SAMPLE_SETTLE_S = 2e-6
-RING_PERIODS = 6
+RING_PERIODS = 4
 SEARCH_RUNS = 12
 
 
@@ -87,13 +91,22 @@ def data_points(levels, starts, vdd, edge=DATA_EDGE_S):
 
 
 def macro_deck(setup, code, din_points, stop, raw, saves, title):
-    """The whole macro with its held code loaded through trim_in and trim_load."""
+    """The whole macro with its held code loaded through trim_in and trim_load.
+
+    The supplies ramp up from zero, so the run starts from a trivial operating
+    point and every block goes through its own start-up first. Standby holds
+    the ring in reset until the code is loaded. Steps are capped at 0.1 us,
+    because at 0.5 us some codes stop with "timestep too small" on the code
+    inputs while the ring switches.
+    """
     vdd = setup.vdd
     trim = "\n".join(
-        f"Vtrim{bit} trim_src{bit} 0 {value * vdd}\nRtrim{bit} trim_src{bit} trim_in{bit} {LOGIC_OHM:g}"
+        f"Vtrim{bit} trim_src{bit} 0 {pwl([(0, 0), (SUPPLY_RAMP_S, value * vdd)])}\nRtrim{bit} trim_src{bit} trim_in{bit} {LOGIC_OHM:g}"
         for bit, value in enumerate(bits_of(code)))
-    load = pwl([(0, 0), (1e-6, 0), (1e-6 + LOGIC_EDGE_S, vdd),
+    supply = pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])
+    load = pwl([(0, 0), (LOAD_START_S, 0), (LOAD_START_S + LOGIC_EDGE_S, vdd),
                 (LOAD_END_S - LOGIC_EDGE_S, vdd), (LOAD_END_S, 0)])
+
     pins = ("din pd stby cal_en " + " ".join(f"trim_in{bit}" for bit in range(8))
             + " trim_load " + " ".join(f"trim_out{bit}" for bit in range(8))
             + " ref_clk cal_done cal_timeout rx_clk rx_data vdda vddd vddc 0")
@@ -102,19 +115,19 @@ def macro_deck(setup, code, din_points, stop, raw, saves, title):
 {setup.netlist}
 .include {sim.ROOT / 'spice' / 'yamgate.spice'}
 
-* supplies, one ammeter each
-Vvdda  vdda  0  {vdd}
-Vvddd  vddd  0  {vdd}
-Vvddc  vddc  0  {vdd}
+* supplies ramped from zero, one ammeter each
+Vvdda  vdda  0  {supply}
+Vvddd  vddd  0  {supply}
+Vvddc  vddc  0  {supply}
 
 * data from the comparator, real edges through its output resistance
 Vdin   din_src  0  {pwl(din_points)}
 Rdin   din_src  din  {SOURCE_OHM:g}
 
-* mode pins held low, ref_clk idle
+* standby while the code loads, then receive; ref_clk idle
 Vpd    pd_src    0  0
 Rpd    pd_src    pd  {LOGIC_OHM:g}
-Vstby  stby_src  0  0
+Vstby  stby_src  0  {pwl([(0, 0), (SUPPLY_RAMP_S, vdd), (RELEASE_S, vdd), (RELEASE_S + LOGIC_EDGE_S, 0)])}
 Rstby  stby_src  stby  {LOGIC_OHM:g}
 Vcal   cal_src   0  0
 Rcal   cal_src   cal_en  {LOGIC_OHM:g}
@@ -123,7 +136,7 @@ Rref   ref_src   ref_clk  {LOGIC_OHM:g}
 
 * held code through trim_in and trim_load
 {trim}
-Vload  load_src  0  {pwl([(t, v) for t, v in load])}
+Vload  load_src  0  {load}
 Rload  load_src  trim_load  {LOGIC_OHM:g}
 
 X1  {pins}  yamgate
@@ -134,7 +147,7 @@ Cdata  rx_data  0  {OUTPUT_LOAD_F:g}
 
 .control
 save {' '.join(saves)}
-tran 20n {stop:.9g} 0 {min(1e-6, stop / 2000):.3g}
+tran 20n {stop:.9g} 0 {MAX_STEP_S:g}
 write {raw} {' '.join(saves)}
 .endc
 .end
@@ -145,14 +158,56 @@ write {raw} {' '.join(saves)}
 # Free-running frequency and trim search
 # ------------------------------------------------------------------------------
 
+def ring_deck(setup, code, stop, raw):
+    """Reference, DAC and core at one code, din held low, ytrim's sampler and
+    clock gate as the load. Standby holds the ring in reset for the first
+    RELEASE_S."""
+    vdd = setup.vdd
+    codes = "\n".join(
+        f"Vc{bit} c{bit}_src 0 {value * vdd}\nRc{bit} c{bit}_src c{bit} {LOGIC_OHM:g}"
+        for bit, value in enumerate(bits_of(code)))
+    hold = pwl([(0, vdd), (RELEASE_S, vdd), (RELEASE_S + LOGIC_EDGE_S, 0)])
+    return f"""free-running frequency at code {code}
+{setup.header}
+{setup.netlist}
+
+Vvdda  vdda  0  {vdd}
+
+* code bits from the held-code gates
+{codes}
+
+* din held low, standby until the reference runs
+Vdin   din_src   0  0
+Rdin   din_src   din  {SOURCE_OHM:g}
+Vstby  stby_src  0  {hold}
+Rstby  stby_src  stby  {LOGIC_OHM:g}
+Vpd    pd_src    0  0
+Rpd    pd_src    pd  {LOGIC_OHM:g}
+Vcal   cal_src   0  0
+Rcal   cal_src   cal_en  {LOGIC_OHM:g}
+
+Xref   vbnr  pd  vdda  0  yref
+Xdac   iout  c0 c1 c2 c3 c4 c5 c6 c7  vbnr  pd  vdda  0  ydac
+Xcore  din  iout  cal_en  stby  pd  rx_clk  ddin_b  vdda  0  ycore
+
+* ytrim's sampler and ring clock gate
+Xsample  sample  sample_b  rx_clk  ddin_b  vdda  vdda  0  sg13g2_dfrbp_1
+Xgate    gclk    rx_clk    0       vdda    0     sg13g2_lgcp_1
+
+.control
+save v(rx_clk)
+tran 20n {stop:.9g} 0 {MAX_STEP_S:g}
+write {raw} v(rx_clk)
+.endc
+.end
+"""
+
+
 def ring_frequency(setup, code, log=print):
-    """Free-running rx_clk frequency at one held code, din held low."""
-    expected_period = 1.0 / TARGET_HZ
-    stop = START_S + (RING_PERIODS + 3) * expected_period * 1.6
+    """Free-running rx_clk frequency at one code."""
+    stop = START_S + (RING_PERIODS + 2) * 1.6 / TARGET_HZ
     raw = setup.workdir / f"ring_{code}.raw"
-    deck = macro_deck(setup, code, [(0.0, 0.0)], stop, raw, ["v(rx_clk)"],
-                      f"free-running frequency at code {code}")
-    sim.run(deck, setup.workdir, name=f"ring_{code}")
+    sim.run(ring_deck(setup, code, stop, raw), setup.workdir, name=f"ring_{code}")
     data = sim.read_raw(raw)
     edges = measure.crossings(data["time"], data["v(rx_clk)"], setup.vdd / 2, "rise", "rx_clk")
     edges = edges[edges > START_S]

@@ -1,0 +1,37 @@
+# ==============================================================================
+# Makefile  Sign-off, tests, tables and sizing of the Yamgate macro
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: signoff test unit tables sizes
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+tables:
+	$(PYTHON) -m sizing.gmid
+	$(PYTHON) -m sizing.stage_delay
+
+sizes:
+	$(PYTHON) -m sizing.size_yref
+	$(PYTHON) -m sizing.size_ydac
+	$(PYTHON) -m sizing.size_ycore
