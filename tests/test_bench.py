@@ -1,0 +1,69 @@
+# ==============================================================================
+# test_bench.py  Pattern sources and delay measure of the macro benches
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from yamgate import bench
+from yamgate.measure import MeasurementError
+
+VDD = 1.2
+
+
+def test_bits_of_is_lsb_first():
+    assert bench.bits_of(109) == [1, 0, 1, 1, 0, 1, 1, 0]
+    assert bench.bits_of(0) == [0] * 8
+    with pytest.raises(ValueError):
+        bench.bits_of(256)
+
+
+def test_pattern_holds_runs_of_twelve_both_ways():
+    text = "".join(str(bit) for bit in bench.PATTERN)
+    assert len(bench.PATTERN) == 32
+    assert "1" * 12 in text and "0" * 12 in text
+    assert "1" * 13 not in text and "0" * 13 not in text
+
+
+def test_data_points_place_edges_at_bit_starts():
+    starts = [0.0, 100e-6, 200e-6, 300e-6]
+    points = bench.data_points([0, 1, 1, 0], starts, VDD, edge=1e-6)
+    expected = [(0.0, 0.0), (99.5e-6, 0.0), (100.5e-6, VDD), (299.5e-6, VDD), (300.5e-6, 0.0)]
+    assert np.allclose(points, expected, rtol=0, atol=1e-12)
+
+
+def delayed_pair(delay_rise, delay_fall):
+    """din with a rising edge at 100 us and a falling one at 300 us, and an
+    inverted copy delayed by delay_rise after the rise and delay_fall after the fall."""
+    time = np.linspace(0, 500e-6, 50001)
+    din = np.where((time > 100e-6) & (time < 300e-6), VDD, 0.0)
+    ddin_b = np.where((time > 100e-6 + delay_rise) & (time < 300e-6 + delay_fall), 0.0, VDD)
+    return time, din, ddin_b
+
+
+def test_delay_of_known_answer():
+    time, din, ddin_b = delayed_pair(6e-6, 6e-6)
+    assert bench.delay_of(time, din, time, ddin_b, VDD) == pytest.approx(6e-6, abs=2e-8)
+
+
+def test_delay_of_unequal_edges_both_orders():
+    # the median of two delays is their mean, whichever edge is slower
+    time, din, ddin_b = delayed_pair(4e-6, 8e-6)
+    assert bench.delay_of(time, din, time, ddin_b, VDD) == pytest.approx(6e-6, abs=2e-8)
+    time, din, ddin_b = delayed_pair(8e-6, 4e-6)
+    assert bench.delay_of(time, din, time, ddin_b, VDD) == pytest.approx(6e-6, abs=2e-8)
+
+
+def test_delay_of_needs_the_inverted_copy():
+    # a non-inverted copy gives no matching edge before its own, so the
+    # measured delay is a whole run, not 6 us
+    time, din, ddin_b = delayed_pair(6e-6, 6e-6)
+    wrong = VDD - ddin_b
+    assert bench.delay_of(time, din, time, wrong, VDD) > 50e-6
+
+
+def test_delay_of_without_edges_fails():
+    time = np.linspace(0, 1e-3, 101)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasurementError):
+        bench.delay_of(time, flat, time, flat + VDD, VDD)
