@@ -6,6 +6,8 @@ import sys
 
 from yamgate import bench, measure, sim
 
+RESET_GRACE_S = 1e-6
+
 # runs of 1 to 4 bits, both edge polarities
 LEVELS = [0, 1, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 0, 0, 1, 0, 0]
 
@@ -30,9 +32,10 @@ def main():
     data = sim.read_raw(raw)
     time = data["time"]
 
-    # rx_clk must stay low while the ring is held
+    # rx_clk must stay low while the ring is held, once the reset has ended a
+    # high phase through the square-up chain
     violations = measure.high_while_low(time, data["v(rx_clk)"], data["v(x1.xcore.gate)"],
-                                        setup.vdd)
+                                        setup.vdd, grace=RESET_GRACE_S)
     if violations:
         start, stop = violations[0]
         raise SystemExit(f"rx_clk high while gate is low, {len(violations)} times, first "

@@ -174,3 +174,14 @@ and about 3.9 ms of the whole macro at steps of at most 0.1 us. It takes well
 over the 4 minutes aimed at, because the step cap of note 1.4 binds
 throughout the 3.9 ms and every step solves the whole macro with the kit's
 PSP models.
+
+5.2 rx_clk high while gate is low after a reset
+-----------------------------------------------
+
+The first edge bench failed at tt and slow with rx_clk high for 0.10 to
+0.16 us after gate fell. A reset that arrives in a high phase of the clock
+ends that phase only after the reset has passed the ring stage and the
+clock's square-up chain, so the overlap is the intended behaviour of design
+review finding R1, not a spurious edge. The check now excuses an overlap only
+where rx_clk was already high as gate fell and falls within 1 us of it; a
+clock that rises while gate is low still fails the bench.

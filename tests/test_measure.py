@@ -223,9 +223,34 @@ def test_first_edge_missing_clock_is_100_percent():
         measure.first_edge_errors([1e-4], [], BIT_TIME)
 
 
-def test_high_while_low_finds_interval():
-    time = np.linspace(0, 10, 11)
-    gate = np.array([1, 1, 0, 0, 0, 1, 1, 1, 1, 1, 1]) * VDD
-    clock = np.array([0, 1, 1, 0, 0, 0, 1, 1, 0, 0, 0]) * VDD
-    assert measure.high_while_low(time, clock, gate, VDD) == [(2.0, 2.0)]
-    assert measure.high_while_low(time, clock * 0, gate, VDD) == []
+def reset_case(clock_high_from, clock_high_to):
+    """gate falls through vdd/2 at 10 us and rises at 20 us; the clock is high
+    between the two given times."""
+    time = np.linspace(0, 30e-6, 3001)
+    gate = np.where((time > 10e-6) & (time < 20e-6), 0.0, VDD)
+    clock = np.where((time > clock_high_from) & (time < clock_high_to), VDD, 0.0)
+    return time, clock, gate
+
+
+def test_high_while_low_excuses_reset_of_high_phase():
+    time, clock, gate = reset_case(5e-6, 10.15e-6)
+    assert measure.high_while_low(time, clock, gate, VDD, grace=1e-6) == []
+    # the same overlap counts when no grace is allowed
+    assert len(measure.high_while_low(time, clock, gate, VDD)) == 1
+
+
+def test_high_while_low_catches_slow_reset():
+    time, clock, gate = reset_case(5e-6, 12e-6)
+    found = measure.high_while_low(time, clock, gate, VDD, grace=1e-6)
+    assert len(found) == 1 and found[0][1] == pytest.approx(12e-6, abs=2e-8)
+
+
+def test_high_while_low_catches_rise_in_reset():
+    # a spurious rising edge 0.1 us after the reset, short as it is
+    time, clock, gate = reset_case(10.1e-6, 10.3e-6)
+    assert len(measure.high_while_low(time, clock, gate, VDD, grace=1e-6)) == 1
+
+
+def test_high_while_low_quiet_clock():
+    time, clock, gate = reset_case(22e-6, 25e-6)
+    assert measure.high_while_low(time, clock, gate, VDD, grace=1e-6) == []

@@ -194,20 +194,34 @@ def first_edge_errors(clock_edges, data_edges, bit_time):
     return errors
 
 
-def high_while_low(time, clock, gate, vdd):
-    """Intervals (start, stop) in which the clock is high while gate is low."""
+def high_while_low(time, clock, gate, vdd, grace=0.0):
+    """Intervals (start, stop) in which the clock is high while gate is low.
+
+    A reset that arrives in a high phase ends it after the reset has passed
+    the clock's square-up chain, so an interval is excused when the clock was
+    already high as gate fell and it ends within grace of that fall. A clock
+    that rises while gate is low is never excused.
+    """
     time, clock = waveform(time, clock, "rx_clk")
     _, gate = waveform(time, gate, "gate")
+    falls = crossings(time, gate, vdd / 2, "fall", "gate")
     bad = (clock > vdd / 2) & (gate < vdd / 2)
     intervals = []
     index = 0
     while index < bad.size:
-        if bad[index]:
-            stop = index
-            while stop + 1 < bad.size and bad[stop + 1]:
-                stop += 1
-            intervals.append((float(time[index]), float(time[stop])))
-            index = stop + 1
-        else:
+        if not bad[index]:
             index += 1
+            continue
+        stop = index
+        while stop + 1 < bad.size and bad[stop + 1]:
+            stop += 1
+        start_time, stop_time = float(time[index]), float(time[stop])
+        index = stop + 1
+        before = falls[falls <= start_time]
+        if before.size:
+            fall = before[-1]
+            high_at_fall = np.interp(fall, time, clock) > vdd / 2
+            if high_at_fall and stop_time - fall <= grace:
+                continue
+        intervals.append((start_time, stop_time))
     return intervals
