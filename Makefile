@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: signoff test unit tables sizes
+.PHONY: signoff test unit tables sizes crossed
 
 # ------------------------------------------------------------------------------
 # Sign-off
@@ -35,3 +35,10 @@ sizes:
 	$(PYTHON) -m sizing.size_yref
 	$(PYTHON) -m sizing.size_ydac
 	$(PYTHON) -m sizing.size_ycore
+
+# ------------------------------------------------------------------------------
+# Crossed corners, outside the sign-off
+# ------------------------------------------------------------------------------
+crossed:
+	$(PYTHON) -m benches.crossed slow 1.32 255
+	$(PYTHON) -m benches.crossed fast 1.08 0

@@ -8,9 +8,10 @@ pdcur power-down supply currents of the whole macro
 * ------------------------------------------------------------------------------
 * Supplies, one ammeter each
 * ------------------------------------------------------------------------------
-Vvdda  vdda  0  {vdd}
-Vvddd  vddd  0  {vdd}
-Vvddc  vddc  0  {vdd}
+* ramped from zero, so the run starts from a trivial operating point
+Vvdda  vdda  0  pwl(0 0 2u {vdd})
+Vvddd  vddd  0  pwl(0 0 2u {vdd})
+Vvddc  vddc  0  pwl(0 0 2u {vdd})
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -19,10 +20,10 @@ Vvddc  vddc  0  {vdd}
 Vdin   din_src   0  0
 Rdin   din_src   din  20k
 
-* pd rises once the code is held
-Vpd    pd_src    0  pwl(0 0 8u 0 8.01u {vdd})
+* standby while the code loads, a short receive phase, then power-down
+Vpd    pd_src    0  pwl(0 0 100u 0 100.01u {vdd})
 Rpd    pd_src    pd  10k
-Vstby  stby_src  0  0
+Vstby  stby_src  0  pwl(0 0 2u {vdd} 20u {vdd} 20.01u 0)
 Rstby  stby_src  stby  10k
 Vcal   cal_src   0  0
 Rcal   cal_src   cal_en  10k
@@ -30,13 +31,13 @@ Vref   ref_src   0  0
 Rref   ref_src   ref_clk  10k
 
 * held code 109 (0x6D)
-Vtrim0  trim_src0  0  {vdd}
+Vtrim0  trim_src0  0  pwl(0 0 2u {vdd})
 Vtrim1  trim_src1  0  0
-Vtrim2  trim_src2  0  {vdd}
-Vtrim3  trim_src3  0  {vdd}
+Vtrim2  trim_src2  0  pwl(0 0 2u {vdd})
+Vtrim3  trim_src3  0  pwl(0 0 2u {vdd})
 Vtrim4  trim_src4  0  0
-Vtrim5  trim_src5  0  {vdd}
-Vtrim6  trim_src6  0  {vdd}
+Vtrim5  trim_src5  0  pwl(0 0 2u {vdd})
+Vtrim6  trim_src6  0  pwl(0 0 2u {vdd})
 Vtrim7  trim_src7  0  0
 Rtrim0  trim_src0  trim_in0  10k
 Rtrim1  trim_src1  trim_in1  10k
@@ -46,7 +47,7 @@ Rtrim4  trim_src4  trim_in4  10k
 Rtrim5  trim_src5  trim_in5  10k
 Rtrim6  trim_src6  trim_in6  10k
 Rtrim7  trim_src7  trim_in7  10k
-Vload  load_src  0  pwl(0 0 1u 0 1.01u {vdd} 5.99u {vdd} 6u 0)
+Vload  load_src  0  pwl(0 0 10u 0 10.01u {vdd} 15.99u {vdd} 16u 0)
 Rload  load_src  trim_load  10k
 
 * ------------------------------------------------------------------------------
@@ -63,7 +64,7 @@ Cdata  rx_data  0  10f
 * ------------------------------------------------------------------------------
 * Currents at the end of the power-down window
 * ------------------------------------------------------------------------------
-.tran 0.1u 500u 0 2u
+.tran 0.1u 500u 0 0.1u
 .meas tran analog_a  avg i(Vvdda) from=400u to=500u
 .meas tran logic_a   avg i(Vvddd) from=400u to=500u
 .meas tran analog_na param='-analog_a * 1e9'

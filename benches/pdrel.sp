@@ -10,8 +10,10 @@ release from power-down, reference, DAC and ring
 * ------------------------------------------------------------------------------
 * Supply and control pins from cell drivers
 * ------------------------------------------------------------------------------
-Vdd    vdda  0     {vdd}
-Vpd    spd   0     pwl(0 {vdd} {tpd} {vdd} {tpd + 20n} 0)
+* The supply ramps from zero with pd asserted, so the run starts from a
+* trivial operating point rather than the solver's transient fallback.
+Vdd    vdda  0     pwl(0 0 2u {vdd})
+Vpd    spd   0     pwl(0 0 2u {vdd} {tpd} {vdd} {tpd + 20n} 0)
 Rpd    spd   pd    2k
 XCpd   pd    0     cparasitic  c=20f
 Rstby  stby  0     10k
@@ -36,7 +38,7 @@ XCddin ddin_b  0   cparasitic  c=7f
 * ------------------------------------------------------------------------------
 * Reset code 109 from cell drivers
 * ------------------------------------------------------------------------------
-Vhi    shi   0     {vdd}
+Vhi    shi   0     pwl(0 0 2u {vdd})
 Rc0    shi   c0    2k
 Rc1    c1    0     2k
 Rc2    shi   c2    2k

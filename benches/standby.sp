@@ -8,8 +8,9 @@ standby supply power of the whole macro
 * ------------------------------------------------------------------------------
 * Supplies, one ammeter each
 * ------------------------------------------------------------------------------
-Vvdda  vdda  0  {vdd}
-Vvddd  vddd  0  {vdd}
+* ramped from zero, so the run starts from a trivial operating point
+Vvdda  vdda  0  pwl(0 0 2u {vdd})
+Vvddd  vddd  0  pwl(0 0 2u {vdd})
 
 * vddc is switched off, its rail discharged through the switch resistance
 Vvddc  vddc_src  0  0
@@ -22,10 +23,10 @@ Rvddc  vddc_src  vddc  1k
 Vdin   din_src   0  0
 Rdin   din_src   din  20k
 
-* stby rises once the code is held, pd stays low
+* standby from power-up, pd low
 Vpd    pd_src    0  0
 Rpd    pd_src    pd  10k
-Vstby  stby_src  0  pwl(0 0 8u 0 8.01u {vdd})
+Vstby  stby_src  0  pwl(0 0 2u {vdd})
 Rstby  stby_src  stby  10k
 Vcal   cal_src   0  0
 Rcal   cal_src   cal_en  10k
@@ -35,13 +36,13 @@ Vref   ref_src   0  0
 Rref   ref_src   ref_clk  10k
 
 * held code 109 (0x6D)
-Vtrim0  trim_src0  0  {vdd}
+Vtrim0  trim_src0  0  pwl(0 0 2u {vdd})
 Vtrim1  trim_src1  0  0
-Vtrim2  trim_src2  0  {vdd}
-Vtrim3  trim_src3  0  {vdd}
+Vtrim2  trim_src2  0  pwl(0 0 2u {vdd})
+Vtrim3  trim_src3  0  pwl(0 0 2u {vdd})
 Vtrim4  trim_src4  0  0
-Vtrim5  trim_src5  0  {vdd}
-Vtrim6  trim_src6  0  {vdd}
+Vtrim5  trim_src5  0  pwl(0 0 2u {vdd})
+Vtrim6  trim_src6  0  pwl(0 0 2u {vdd})
 Vtrim7  trim_src7  0  0
 Rtrim0  trim_src0  trim_in0  10k
 Rtrim1  trim_src1  trim_in1  10k
@@ -51,7 +52,7 @@ Rtrim4  trim_src4  trim_in4  10k
 Rtrim5  trim_src5  trim_in5  10k
 Rtrim6  trim_src6  trim_in6  10k
 Rtrim7  trim_src7  trim_in7  10k
-Vload  load_src  0  pwl(0 0 1u 0 1.01u {vdd} 5.99u {vdd} 6u 0)
+Vload  load_src  0  pwl(0 0 10u 0 10.01u {vdd} 15.99u {vdd} 16u 0)
 Rload  load_src  trim_load  10k
 
 * ------------------------------------------------------------------------------
@@ -68,7 +69,7 @@ Cdata  rx_data  0  10f
 * ------------------------------------------------------------------------------
 * Power once the reference and DAC have settled
 * ------------------------------------------------------------------------------
-.tran 0.1u 500u 0 2u
+.tran 0.1u 500u 0 0.1u
 .meas tran analog_a  avg i(Vvdda) from=400u to=500u
 .meas tran logic_a   avg i(Vvddd) from=400u to=500u
 .meas tran power_nw  param='-(analog_a + logic_a) * vdd * 1e9'

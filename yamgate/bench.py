@@ -204,8 +204,13 @@ write {raw} v(rx_clk)
 
 
 def ring_frequency(setup, code, log=print):
-    """Free-running rx_clk frequency at one code."""
-    stop = START_S + (RING_PERIODS + 2) * 1.6 / TARGET_HZ
+    """Free-running rx_clk frequency at one code.
+
+    The run is long enough for the slowest ring the range allows at that code,
+    0.6 of the target at the reset code, scaled with (112 + code).
+    """
+    slowest = 0.6 * TARGET_HZ * (OFFSET_UNITS + code) / (OFFSET_UNITS + RESET_CODE)
+    stop = START_S + (RING_PERIODS + 2) / slowest
     raw = setup.workdir / f"ring_{code}.raw"
     sim.run(ring_deck(setup, code, stop, raw), setup.workdir, name=f"ring_{code}")
     data = sim.read_raw(raw)
