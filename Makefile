@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: signoff test unit tables sizes crossed
+.PHONY: signoff test unit build tables sizes crossed
 
 # ------------------------------------------------------------------------------
 # Sign-off
@@ -27,8 +27,10 @@ unit:
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
-tables:
+build:
 	$(PYTHON) -m sizing.gmid
+
+tables: build
 	$(PYTHON) -m sizing.stage_delay
 
 sizes:

@@ -12,7 +12,7 @@ ngspice at the corner named, made by the scripts and decks named.
 1.1 Long NMOS devices are not off at zero gate voltage
 -------------------------------------------------------
 
-The gm/ID sweep (``sizing/gmid.py``, W = 1 um, |Vds| = 0.6 V) showed that
+The gm/ID sweep (``sizing/gmid.py``, W = 1 um, drain at 0.6 V) showed that
 sg13_lv_nmos at L = 0.5 to 10 um carries 0.1 to 0.2 nA per um at tt and
 27 C with its gate at 0 V, and 1.4 to 5 nA per um at fast and 70 C. The long
 devices have a lower threshold than the short ones. A mirror device whose gate

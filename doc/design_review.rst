@@ -68,13 +68,14 @@ Each was checked by the shortest run that shows it.
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | #   | Severity | Failing case                                | Fix or state                                | Covered by                               |
 +=====+==========+=============================================+=============================================+==========================================+
-| S1  | serious  | The plan's frequency spread pairs slow      | Open. The ring's frequency goes about as    | ring bench at slow with 1.32 V and at    |
-|     |          | silicon with 1.08 V and fast silicon with   | VDD^-1.24 at a fixed current (ring check at | fast with 1.08 V (project rows           |
-|     |          | 1.32 V. The supply range also allows the    | tt, 1.08 to 1.32 V), so the reverse pairs   | freq_high_slow_high_supply and           |
-|     |          | reverse pairs, where code 255 may stay      | narrow the range. CROSSED_RESULT            | freq_low_fast_low_supply); pending       |
-|     |          | under 11 kHz and code 0 above 9 kHz, and a  | A supply-tracking charge current through    | until the corners are closed             |
-|     |          | 12-bit run then loses a bit after a         | rhigh would need about 100 MOhm; a ring     |                                          |
-|     |          | calibration that ends short of 10 kHz.      | supply from a follower is the candidate.    |                                          |
+| S1  | serious  | The plan's frequency spread pairs slow      | Handled in the built design. The composite  | rows freq_high_slow_high_supply and      |
+|     |          | silicon with 1.08 V and fast silicon with   | resistor of yref cut the fixed-code spread  | freq_low_fast_low_supply of the project  |
+|     |          | 1.32 V. The supply range also allows the    | to 1.57, so at slow with 1.32 V code 255    | configuration (range bench); make        |
+|     |          | reverse pairs, where code 255 could stay    | runs at 11.22 kHz and at fast with 1.08 V   | crossed                                  |
+|     |          | under 11 kHz and code 0 above 9 kHz, and a  | code 0 runs at 7.92 kHz (schematic,         |                                          |
+|     |          | 12-bit run would then lose a bit after a    | benches/crossed.py). The ring still goes    |                                          |
+|     |          | calibration that ends short of 10 kHz.      | about as VDD^-1.24 at a fixed current, so   |                                          |
+|     |          |                                             | the margin at 11 kHz is 2%.                 |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | S2  | serious  | ycal has no reset pin, and cal_en gates its | Not built yet. The rule is part of the      | pending items ycal and ytrim_reset       |
 |     |          | clocks, so after a first search it never    | ycal item on the pending list: reset ycal   |                                          |

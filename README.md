@@ -97,12 +97,14 @@ the whole sign-off:
 
     make test
 
-`.ci/run` installs the packages the project uses (make, patch, numpy, pytest),
-rebuilds the gm/ID and stage-delay tables and runs `make test`.
+`.ci/run` installs the packages the project uses (make, patch, numpy, pytest,
+matplotlib for the plot script),
+rebuilds the gm/ID tables (`make build`) and runs `make test`.
 
 CI_TIME
 
-Other targets: `make tables` rebuilds the sizing tables, `make sizes` prints
+Other targets: `make tables` rebuilds the gm/ID and stage-delay tables (about
+ten minutes), `make sizes` prints
 the first-cut sizes from them, and `make unit` runs the unit tests alone. While
 designing, one bench runs at one corner with
 `signoff sim signoff/yamgate.toml ring --corner tt`.
