@@ -170,10 +170,10 @@ plot. The idle current is now computed and printed before ``linearize``.
 ------------------------
 
 The macro bench runs the trim search (four free-running runs of about 1 ms)
-and about 3.9 ms of the whole macro at steps of at most 0.1 us. It takes well
-over the 4 minutes aimed at, because the step cap of note 1.4 binds
-throughout the 3.9 ms and every step solves the whole macro with the kit's
-PSP models.
+and about 3.9 ms of the whole macro at steps of at most 0.1 us. It takes 15 to 20
+minutes, well over the 4 minutes aimed at, because the step cap of note 1.4
+binds throughout the 3.9 ms and every step solves the whole macro with the
+kit's PSP models. The whole CI run took 35 minutes on 8 cores.
 
 5.2 rx_clk high while gate is low after a reset
 -----------------------------------------------

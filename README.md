@@ -35,43 +35,34 @@ The blocks are one SPICE file each in `spice/`.
 ## 2. Results
 
 Every figure below comes from the schematic (no layout is drawn yet), from
-`signoff run signoff/yamgate.toml` of 2026-12-20 unless another run is named.
-The model rows have no model yet and are listed in `signoff/pending`, like
-every other open item.
+the CI run of 2026-12-20 (`signoff run signoff/yamgate.toml` in a clean clone
+of commit be720cb), unless another run is named. The model rows have no model
+yet and are listed in `signoff/pending`, like every other open item.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | macro_typical, macro_corners: bit errors at -0.5% and +0.5% rate | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | trimmed code (smallest code at or above 10 kHz) | | 114 | 165 | 65 | |
 | frequency error before trim (code 109) and after | | -2.25%, +0.02% | -20.5%, +0.17% | +25.0%, +0.40% | |
-| first_edge: first sampling edge from the delayed bit's centre | 10% | 2.2% | 3.1% | see note 1 | met at tt and slow |
+| first_edge: first sampling edge from the delayed bit's centre | 10% | 2.20% | 3.10% | 2.99% | met |
 | freq_low: free-running frequency at code 0 | 9 kHz max | 4.89 kHz | 3.97 kHz | 6.47 kHz | met |
 | freq_high: free-running frequency at code 255 | 11 kHz min | 16.44 kHz | 13.36 kHz | 20.82 kHz | met |
 | freq_step: largest step between adjacent codes | 1% | 0.91% | 0.91% | 0.84% | met |
 | freq_monotonic: steps that do not rise | 0 | 0 | 0 | 0 | met |
 | fast-to-slow spread at code 109 (plan: under 2.68) | | | | 1.57 | |
 | dac_monotonic: non-monotonic codes, 20 mismatch samples | 0 | 0 | | | met |
-| pd_release_dac: DAC current 200 us after pd falls | 2% | 0.054% | 0.019% | 0.024% | met |
-| pd_release_period: first ring period after 200 us | 2% | 0.001% | 3.15% | 0.009% | missed at slow |
+| pd_release_dac: DAC current 200 us after pd falls | 2% | 0.067% | 0.0003% | 0.010% | met |
+| pd_release_period: first ring period after 200 us | 2% | 0.0002% | 3.17% | 0.007% | missed at slow |
 | startup: reference current 200 us after a 1 us or 1 ms ramp | 2% | 0.00003% | 0.0009% | 0.0001% | met |
 | rx_power: receiving power, ycal not yet included | 300 nW | 112.7 nW | 65.9 nW | 483.7 nW | met (tt only) |
-| pd_current: vdda current in power-down, 1.2 V, 70 C | 5 nA | 1.66 nA | | | met (note 2) |
-| pd_logic_leakage: vddd leakage in power-down, 70 C | stated | 29.1 nA | | | stretch (note 2) |
-| standby_power | 60 nW | 96.4 nW | | | stretch, missed (note 2) |
-| freq_high_slow_high_supply: code 255, slow silicon at 1.32 V | 11 kHz min | | 11.22 kHz | | met (note 3) |
-| freq_low_fast_low_supply: code 0, fast silicon at 1.08 V | 9 kHz max | | | 7.92 kHz | met (note 3) |
+| pd_current: vdda current in power-down, 1.2 V, 70 C | 5 nA | 1.66 nA | | | met |
+| pd_logic_leakage: vddd leakage in power-down, 70 C | stated | 29.1 nA | | | stretch |
+| standby_power | 60 nW | 96.4 nW | | | stretch, missed |
+| freq_high_slow_high_supply: code 255, slow silicon at 1.32 V | 11 kHz min | | 11.22 kHz | | met |
+| freq_low_fast_low_supply: code 0, fast silicon at 1.08 V | 9 kHz max | | | 7.92 kHz | met |
 
-Notes:
-
-1. The first_edge figures at tt and slow were computed from the edge bench's
-   own waveforms of that run, after its reset check was corrected (design
-   notes, Section 5.2); the fast run of that sign-off ended early on the same
-   check. `signoff sim signoff/yamgate.toml edge` was rerun at tt afterwards.
-2. From `signoff sim signoff/yamgate.toml pdcur` and `standby` at tt, after
-   those decks were made to start from ramped supplies.
-3. From `python3 -m benches.crossed slow 1.32 255` and
-   `python3 -m benches.crossed fast 1.08 0` (the trim search's free-running
-   deck at one code).
+The last two rows are the project's own, at supply crossings that the
+specification's ranges allow beside the locked corners.
 
 At the fast corner the always-on logic leaks 226 nA (ytrim's kit cells at
 1.32 V and 70 C), which is why rx_power there is far above the tt figure; the
@@ -101,7 +92,10 @@ the whole sign-off:
 matplotlib for the plot script),
 rebuilds the gm/ID tables (`make build`) and runs `make test`.
 
-CI_TIME
+A clean clone ran `env HOME=$(mktemp -d) CI=true bash .ci/run` in 2097 s
+(35 minutes) on 8 cores on 2026-12-20, ending in SIGNOFF OPEN. The six macro
+runs, of 15 to 20 minutes each with their trim search, set the wall time; the
+planted fault adds about a minute and a half at the end.
 
 Other targets: `make tables` rebuilds the gm/ID and stage-delay tables (about
 ten minutes), `make sizes` prints
