@@ -16,10 +16,8 @@ from yamgate import bench, sim
 
 
 def main(corner, vdd, code):
-    header, _ = sim.corner_header(corner, vdd=vdd)
-    setup = bench.Setup(header=header, netlist=sim.cells(*bench.LEAVES, stdcells=True),
-                        workdir=sim.ROOT / "build" / "crossed" / f"{corner}_{vdd}_{code}",
-                        vdd=vdd, corner=corner)
+    setup = bench.Setup.from_environment(
+        corner, workdir=sim.ROOT / "build" / "crossed" / f"{corner}_{vdd}_{code}", vdd=vdd)
     setup.workdir.mkdir(parents=True, exist_ok=True)
     frequency = bench.ring_frequency(setup, code, log=lambda text: None)
     print(f"freq_code{code}_hz = {frequency:.2f}")

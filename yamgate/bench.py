@@ -49,9 +49,10 @@ class Setup:
     corner: str
 
     @classmethod
-    def from_environment(cls, default_corner="tt", workdir=None):
+    def from_environment(cls, default_corner="tt", workdir=None, vdd=None):
         """Inside a sign-off command bench, its header and netlist; else the
-        project's own files at a locked corner."""
+        project's own files at a locked corner, its supply replaced by vdd
+        where given."""
         if "SIGNOFF_HEADER" in os.environ:
             if "SIGNOFF_NETLIST" not in os.environ or "SIGNOFF_DIR" not in os.environ:
                 raise RuntimeError("sign-off environment is incomplete")
@@ -60,7 +61,7 @@ class Setup:
                        workdir=Path(os.environ["SIGNOFF_DIR"]),
                        vdd=float(os.environ["SIGNOFF_VDD"]),
                        corner=os.environ.get("SIGNOFF_CORNER", "?"))
-        header, corner = sim.corner_header(default_corner)
+        header, corner = sim.corner_header(default_corner, vdd=vdd)
         return cls(header=header, netlist=sim.cells(*LEAVES, stdcells=True),
                    workdir=Path(workdir or sim.ROOT / "build" / "bench" / default_corner),
                    vdd=float(corner["vdd"]), corner=default_corner)
