@@ -173,7 +173,22 @@ The macro bench runs the trim search (four free-running runs of about 1 ms)
 and about 3.9 ms of the whole macro at steps of at most 0.1 us. It takes 15 to 20
 minutes, well over the 4 minutes aimed at, because the step cap of note 1.4
 binds throughout the 3.9 ms and every step solves the whole macro with the
-kit's PSP models. The whole CI run took 35 minutes on 8 cores.
+kit's PSP models. A profile of the first 0.4 ms (``rusage all``) put 87% of the
+time in device evaluation, at 3.6 Newton iterations a step and 2410 circuit
+equations. ytrim's standard cells hold 220 of the 386 named nodes of the macro.
+
+Larger step caps were tried. At 0.25 us, run at tt only, the macro run
+received the pattern with 0 bit errors in 10 minutes instead of 14. At 0.5 us,
+run at all three corners, most macro, edge and free-running runs stopped with
+"timestep too small" on din, pd or a code bit, also with 5 to 20 fF of
+estimated wire load on the top-level pins. The KLU solver carried one failing
+free-running run through, stopped on another, and took over 4 minutes for the
+first 11 us of a macro run. The cap stays at 0.1 us.
+
+The bench time-outs were 20 minutes for the macro, 15 for edge and 10 for range,
+and a whole sign-off run on 8 cores brought the tt macro run to 19 minutes, too
+close to its time-out. They are now 40, 30 and 20 minutes. The whole CI run
+takes about 35 minutes on 8 cores.
 
 5.2 rx_clk high while gate is low after a reset
 -----------------------------------------------
