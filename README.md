@@ -36,7 +36,7 @@ The blocks are one SPICE file each in `spice/`.
 
 Every figure below comes from the schematic (no layout is drawn yet), from
 the CI run of 2026-12-20 (`signoff run signoff/yamgate.toml` in a clean clone
-of commit be720cb), unless another run is named. The model rows have no model
+of commit 5144d2a), unless another run is named. The model rows have no model
 yet and are listed in `signoff/pending`, like every other open item.
 
 | Row | Limit | tt | slow | fast | Status |
@@ -92,10 +92,11 @@ the whole sign-off:
 matplotlib for the plot script),
 rebuilds the gm/ID tables (`make build`) and runs `make test`.
 
-A clean clone ran `env HOME=$(mktemp -d) CI=true bash .ci/run` in 2097 s
-(35 minutes) on 8 cores on 2026-12-20, ending in SIGNOFF OPEN. The six macro
-runs, of 15 to 20 minutes each with their trim search, set the wall time; the
-planted fault adds about a minute and a half at the end.
+A clean clone of commit 5144d2a ran `env HOME=$(mktemp -d) CI=true bash .ci/run`
+in 1740 s (29 minutes) on 8 cores on 2026-12-20, ending in SIGNOFF OPEN. An
+earlier run of the same circuits took 2097 s. The six macro runs, of 15 to 20
+minutes each with their trim search, set the wall time, and their time-out is
+40 minutes. The planted fault adds about a minute at the end.
 
 Other targets: `make tables` rebuilds the gm/ID and stage-delay tables (about
 ten minutes), `make sizes` prints
