@@ -97,8 +97,8 @@ def macro_deck(setup, code, din_points, stop, raw, saves, title):
     The supplies ramp up from zero, so the run starts from a trivial operating
     point and every block goes through its own start-up first. Standby holds
     the ring in reset until the code is loaded. Steps are capped at 0.1 us,
-    because at 0.5 us some codes stop with "timestep too small" on the code
-    inputs while the ring switches.
+    because at 0.5 us most runs stop with "timestep too small" on din, pd or
+    a code bit while the ring switches.
     """
     vdd = setup.vdd
     trim = "\n".join(
