@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: signoff test unit build tables sizes crossed
+.PHONY: signoff test unit build tables sizes crossed layout
 
 # ------------------------------------------------------------------------------
 # Sign-off
@@ -37,6 +37,12 @@ sizes:
 	$(PYTHON) -m sizing.size_yref
 	$(PYTHON) -m sizing.size_ydac
 	$(PYTHON) -m sizing.size_ycore
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/ycore.py
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside the sign-off
