@@ -42,5 +42,4 @@ sizes:
 # Crossed corners, outside the sign-off
 # ------------------------------------------------------------------------------
 crossed:
-	$(PYTHON) -m benches.crossed slow 1.32 255
-	$(PYTHON) -m benches.crossed fast 1.08 0
+	$(PYTHON) -m benches.crossed

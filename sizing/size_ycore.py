@@ -22,7 +22,7 @@ TABLES = Path(__file__).resolve().parent / "tables"
 # ------------------------------------------------------------------------------
 TARGET_HZ = 10e3
 UNIT_A = 41e-12
-OFFSET_UNITS = 112
+OFFSET_UNITS = 130
 RESET_CODE = 109
 FAST_FACTOR = 1.47 * 1.14           # reference current at fast, 70 C
 BOLTZMANN_V_PER_K = 8.617e-5

@@ -1,5 +1,5 @@
 * ==============================================================================
-* ydac.spice  8-bit PMOS current-steering DAC with 112-unit offset
+* ydac.spice  8-bit PMOS current-steering DAC with 130-unit offset
 * ==============================================================================
 * Sizes come from sizing/size_ydac.py.
 
@@ -70,10 +70,12 @@ XMGNA   winb   w      ng1    vss    sg13_lv_nmos  w=0.15u    l=0.13u   ng=1
 XMGNB   ng1    pdb    vss    vss    sg13_lv_nmos  w=0.15u    l=0.13u   ng=1
 
 * ------------------------------------------------------------------------------
-* Offset, 112 units
+* Offset, 130 units
 * ------------------------------------------------------------------------------
-XMPO    dof    vg     vs     vs     sg13_lv_pmos  w=44.80u   l=40.00u  ng=112
-XMSO    iout   vss    dof    vs     sg13_lv_pmos  w=16.80u   l=0.50u   ng=112
+* The first step is one unit against the offset, so 130 units keep it near
+* 0.78%, with room under the 1% step limit for the ring's nonlinearity.
+XMPO    dof    vg     vs     vs     sg13_lv_pmos  w=52.00u   l=40.00u  ng=130
+XMSO    iout   vss    dof    vs     sg13_lv_pmos  w=19.50u   l=0.50u   ng=130
 
 * ------------------------------------------------------------------------------
 * Binary bits, out when ck is high

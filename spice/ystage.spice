@@ -28,6 +28,6 @@ XMNR  out   reset  vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-XC1   out   vss    cap_cmim  w=16.70u  l=16.70u
+XC1   out   vss    cap_cmim  w=17.15u  l=17.15u
 
 .ends ystage

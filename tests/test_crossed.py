@@ -1,0 +1,36 @@
+# ==============================================================================
+# test_crossed.py  Row verdicts of the crossed-corner runs
+# ==============================================================================
+
+from benches import crossed
+
+BOUNDS = {"ring.freq_code0_hz": ("freq_low", None, 9000),
+          "ring.freq_code255_hz": ("freq_high", 11000, None)}
+
+
+def verdicts(figures):
+    return {figure: verdict for figure, _, _, verdict in crossed.judge(figures, BOUNDS)}
+
+
+def test_both_ends_met_and_missed():
+    assert verdicts({"ring.freq_code0_hz": 8000, "ring.freq_code255_hz": 12000}) == {
+        "ring.freq_code0_hz": "met", "ring.freq_code255_hz": "met"}
+    assert verdicts({"ring.freq_code0_hz": 9500, "ring.freq_code255_hz": 10500}) == {
+        "ring.freq_code0_hz": "missed", "ring.freq_code255_hz": "missed"}
+
+
+def test_swapped_ends_miss():
+    # code 255's figure at the code 0 bound and the reverse
+    assert verdicts({"ring.freq_code0_hz": 12000, "ring.freq_code255_hz": 8000}) == {
+        "ring.freq_code0_hz": "missed", "ring.freq_code255_hz": "missed"}
+
+
+def test_missing_figure_fails():
+    assert verdicts({"ring.freq_code0_hz": 8000})["ring.freq_code255_hz"] == "missing"
+
+
+def test_every_run_has_a_judged_figure():
+    runs = crossed.expected(crossed.limits())
+    assert set(runs) == {"range"} | {run for run, _, _, _ in crossed.DECKS}
+    assert all(runs.values())
+    assert runs["pdrel"]["pdrel.period_error_pct"] == ("pd_release_period", None, 2)
