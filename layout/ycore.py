@@ -41,7 +41,7 @@ EDGE  = ["vss", "vdda"]
 STRAP = 1.2
 
 # Inner nets labelled for probing
-PROBES = ["gate", "o1", "o2", "o3", "ddly", "vbn", "vbp"]
+PROBES = ["gate", "o1", "o2", "o3", "ddly", "din_b", "vbn", "vbp"]
 
 # o3 takes the lowest track of a channel it shares with rx_clk, the shield
 # the next one, and rx_clk the highest
