@@ -2,6 +2,7 @@
 # ==============================================================================
 # ycore.py  Layout of the timing core, placed and routed with gdstk
 # ==============================================================================
+
 import json
 import math
 import os
@@ -11,11 +12,11 @@ from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT  = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice" / "ycore.spice"
 CELLS = ROOT / "build" / "layout" / "cells"
-GDS = ROOT / "build" / "gds" / "ycore.gds"
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+GDS   = ROOT / "build" / "gds" / "ycore.gds"
+KIT   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -356,6 +357,7 @@ def floorplan(devices, cells, ports):
     if left:
         raise SystemExit(f"ycore.py: devices with no place: {', '.join(left)}")
 
+    # bottom up, the pins first
     pins = Row("pins", [])
     pins.pins = [(2.0 + index * PORT_PITCH, 0.0, port, "m2") for index, port in enumerate(ports)]
     return [pins, *array, logic["nmos"], logic["pmos"], rows["nmos"], rows["pmos"], loads, passive]
