@@ -167,7 +167,7 @@ def report(results, bounds, commit):
         title = f"{number}. {crossing.about[0].upper()}{crossing.about[1:]}"
         out += [title, "=" * len(title), ""]
         errors = {}
-        rows = [("Row", "Figure", "Value", "Verdict")]
+        rows = [("Row", "Figure", "Value", "Limit", "Margin", "Verdict")]
         for name, run_bounds in runs.items():
             found, error = results[(crossing.name, name)]
             if error:
@@ -176,7 +176,9 @@ def report(results, bounds, commit):
                 if verdict == "missing" and error:
                     verdict = "run failed"
                 failures += verdict != "met"
-                rows.append((row, figure, "" if value is None else f"{value:.4g}", verdict))
+                low, high = run_bounds[figure][1:]
+                rows.append((row, figure, number(value), limit_text(low, high),
+                             margin_text(value, low, high), verdict))
         out += ["The table gives each row's figure at this crossing.", ""]
         out += table(rows) + [""]
         for name, error in sorted(errors.items()):
@@ -186,6 +188,29 @@ def report(results, bounds, commit):
             f"{failures} row figures or runs failed at the crossings." if failures
             else "Every judged row was met at every crossing.", ""]
     return "\n".join(out), failures
+
+
+def number(value):
+    if value is None:
+        return ""
+    return f"{value:.0f}" if abs(value) >= 1e3 else f"{value:.4g}"
+
+
+def limit_text(low, high):
+    return " ".join(text for text in (f"min {number(low)}" if low is not None else "",
+                                      f"max {number(high)}" if high is not None else "") if text)
+
+
+def margin_text(value, low, high):
+    """Distance to the nearer limit in percent of that limit, where it is not zero."""
+    if value is None:
+        return ""
+    margins = []
+    if low:
+        margins.append(100 * (value - low) / abs(low))
+    if high:
+        margins.append(100 * (high - value) / abs(high))
+    return f"{min(margins):.1f}%" if margins else ""
 
 
 def table(rows):

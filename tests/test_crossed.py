@@ -34,3 +34,10 @@ def test_every_run_has_a_judged_figure():
     assert set(runs) == {"range"} | {run for run, _, _, _ in crossed.DECKS}
     assert all(runs.values())
     assert runs["pdrel"]["pdrel.period_error_pct"] == ("pd_release_period", None, 2)
+
+
+def test_margin_to_the_nearer_limit():
+    assert crossed.margin_text(8693, None, 9000) == "3.4%"
+    assert crossed.margin_text(11184, 11000, None) == "1.7%"
+    assert crossed.margin_text(10500, 11000, None) == "-4.5%"
+    assert crossed.margin_text(0, None, 0) == ""
