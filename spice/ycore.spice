@@ -27,7 +27,7 @@ XCSP     vbps  vdda  cap_cmim      w=18.00u  l=18.00u
 Xsqdin   din     din_b   pd    vbns  vbps  vdda  vss  ysquare
 
 * Delay stage, the same cell as the ring on the x3 lines, reset pair off
-Xdelay   din_b   ddly    vdda  vss   vbn3  vbp3  vdda  vss  ystage
+Xdelay   din_b   ddly    vdda  vss     vdda  vbn3  vbp3  vdda  vss  ystage
 Xsqdly   ddly    ddin_b  pd    vbns  vbps  vdda  vss  ysquare
 
 Xxnor    din_b   ddin_b  cal_en  stby  pd  gate  gate_b  vdda  vss  yxnor
@@ -35,11 +35,11 @@ Xxnor    din_b   ddin_b  cal_en  stby  pd  gate  gate_b  vdda  vss  yxnor
 * ------------------------------------------------------------------------------
 * Ring, held at o1 o2 o3 = 1 0 1 while gate is low
 * ------------------------------------------------------------------------------
-* While held, Xring1 pulls against its reset with 2 iin. That is about 1 nA on
-* average at 10 kbps, but 18 nA for as long as stby is asserted.
-Xring1   o3   o1   gate  vss     vbn  vbp  vdda  vss  ystage
-Xring2   o1   o2   vdda  gate_b  vbn  vbp  vdda  vss  ystage
-Xring3   o2   o3   gate  vss     vbn  vbp  vdda  vss  ystage
+* Xring1 is held high while its input o3 is high, so gate also opens its
+* pull-down. The other stages keep theirs closed and match it while running.
+Xring1   o3   o1   gate  vss     gate  vbn  vbp  vdda  vss  ystage
+Xring2   o1   o2   vdda  gate_b  vdda  vbn  vbp  vdda  vss  ystage
+Xring3   o2   o3   gate  vss     vdda  vbn  vbp  vdda  vss  ystage
 
 Xsqclk   o3   rx_clk  pd    vbns vbps vdda  vss  ysquare
 
