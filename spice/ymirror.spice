@@ -43,6 +43,51 @@ XMPD4  vbp   vbp    pd3   vdd  sg13_lv_pmos  w=0.50u  l=10.0u  ng=1
 XMPU   vbp   pd_b   vdd   vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
 
 * ------------------------------------------------------------------------------
+* Release branch for vbp
+* ------------------------------------------------------------------------------
+* After power-down vbp must fall about 0.4 V with 0.8 pF on it, mostly the
+* square-up filter cap, which the iin/4 leg alone takes 250 us to slew at
+* slow. For a window after pd falls, a sink of seven legs and a diode of
+* seven stacks at the density of the leg join it, so the line settles eight
+* times faster. Each of their devices is seven unit fingers.
+XMNR1  r1    vbn    vss   vss  sg13_lv_nmos  w=3.50u  l=10.0u  ng=7
+XMNR2  r2    vbn    r1    vss  sg13_lv_nmos  w=3.50u  l=10.0u  ng=7
+XMNR3  r3    vbn    r2    vss  sg13_lv_nmos  w=3.50u  l=10.0u  ng=7
+XMNR4  r4    vbn    r3    vss  sg13_lv_nmos  w=3.50u  l=10.0u  ng=7
+XMSN   vbp   winb   r4    vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
+
+* The release diode has a gate node of its own, joined to vbp in the window
+* and held at vdd outside it. With its gates on vbp, its stack nodes rose to
+* vdd as the window closed and kicked vbp by 7 mV through 2 pF of oxide.
+XMPR1  q1    rd     vdd   vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
+XMPR2  q2    rd     q1    vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
+XMPR3  q3    rd     q2    vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
+XMPR4  rd    rd     q3    vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
+XMSP   vbp   winb   rd    vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
+XMPQ   rd    win    vdd   vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
+
+* Window. w is precharged in power-down and discharged by a copy of iin/2,
+* so it runs only once vbn is back and scales with the current.
+XMPW   w     pd_b   vdd   vdd  sg13_lv_pmos  w=0.15u  l=0.50u  ng=1
+XCW    w     vss    cap_cmim  w=18.00u  l=18.00u
+XMSW   w     pd_b   nw    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+XMNW1  nw    vbn    nw1   vss  sg13_lv_nmos  w=0.50u  l=10.0u  ng=1
+XMNW2  nw1   vbn    vss   vss  sg13_lv_nmos  w=0.50u  l=10.0u  ng=1
+
+* winb is low while w is high and pd is low. The long PMOS limits the
+* crowbar current on the slow edge of w. Two inverters sharpen winb, because
+* on an edge of a few microseconds the sink and the diode let go at
+* different moments, which kicked vbp by 15 mV at slow.
+XMGPA  wn    w      vdd   vdd  sg13_lv_pmos  w=0.15u  l=4.00u  ng=1
+XMGPB  wn    pd_b   vdd   vdd  sg13_lv_pmos  w=0.15u  l=0.50u  ng=1
+XMGNA  wn    w      ng1   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+XMGNB  ng1   pd_b   vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+XMGIP  win   wn     vdd   vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
+XMGIN  win   wn     vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+XMGBP  winb  win    vdd   vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
+XMGBN  winb  win    vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
+
+* ------------------------------------------------------------------------------
 * Delay stage bias, three times the ring density
 * ------------------------------------------------------------------------------
 * The same iin/4 legs feed diodes of twelve fingers in series, so a unit
