@@ -59,11 +59,13 @@ XMSN   vbp   winb   r4    vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
 * The release diode has a gate node of its own, joined to vbp in the window
 * and held at vdd outside it. With its gates on vbp, its stack nodes rose to
 * vdd as the window closed and kicked vbp by 7 mV through 2 pF of oxide.
+* Its switch is long because at L = 0.5 um it leaked 80 pA from vdd into
+* vbp at fast, which weakened the ring's PMOS by 4%.
 XMPR1  q1    rd     vdd   vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
 XMPR2  q2    rd     q1    vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
 XMPR3  q3    rd     q2    vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
 XMPR4  rd    rd     q3    vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
-XMSP   vbp   winb   rd    vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
+XMSP   vbp   winb   rd    vdd  sg13_lv_pmos  w=0.30u  l=2.00u  ng=1
 XMPQ   rd    win    vdd   vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
 
 * Window. w is precharged in power-down and discharged by a copy of iin/2,
