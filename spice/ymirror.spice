@@ -47,24 +47,24 @@ XMPU   vbp   pd_b   vdd   vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
 * ------------------------------------------------------------------------------
 * After power-down vbp must fall about 0.4 V with 0.8 pF on it, mostly the
 * square-up filter cap, which the iin/4 leg alone takes 250 us to slew at
-* slow. For a window after pd falls, a sink of seven legs and a diode of
-* seven stacks at the density of the leg join it, so the line settles eight
-* times faster. Each of their devices is seven unit fingers.
-XMNR1  r1    vbn    vss   vss  sg13_lv_nmos  w=3.50u  l=10.0u  ng=7
-XMNR2  r2    vbn    r1    vss  sg13_lv_nmos  w=3.50u  l=10.0u  ng=7
-XMNR3  r3    vbn    r2    vss  sg13_lv_nmos  w=3.50u  l=10.0u  ng=7
-XMNR4  r4    vbn    r3    vss  sg13_lv_nmos  w=3.50u  l=10.0u  ng=7
+* slow. For a window after pd falls, a sink of three legs and a diode of
+* three stacks at the density of the leg join it, so the line settles four
+* times faster. Each of their devices is three unit fingers.
+XMNR1  r1    vbn    vss   vss  sg13_lv_nmos  w=1.50u  l=10.0u  ng=3
+XMNR2  r2    vbn    r1    vss  sg13_lv_nmos  w=1.50u  l=10.0u  ng=3
+XMNR3  r3    vbn    r2    vss  sg13_lv_nmos  w=1.50u  l=10.0u  ng=3
+XMNR4  r4    vbn    r3    vss  sg13_lv_nmos  w=1.50u  l=10.0u  ng=3
 XMSN   vbp   winb   r4    vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
 
 * The release diode has a gate node of its own, joined to vbp in the window
 * and held at vdd outside it. With its gates on vbp, its stack nodes rose to
-* vdd as the window closed and kicked vbp by 7 mV through 2 pF of oxide.
+* vdd as the window closed and kicked vbp by 7 mV through the gate oxide.
 * Its switch is long because at L = 0.5 um it leaked 80 pA from vdd into
 * vbp at fast, which weakened the ring's PMOS by 4%.
-XMPR1  q1    rd     vdd   vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
-XMPR2  q2    rd     q1    vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
-XMPR3  q3    rd     q2    vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
-XMPR4  rd    rd     q3    vdd  sg13_lv_pmos  w=3.50u  l=10.0u  ng=7
+XMPR1  q1    rd     vdd   vdd  sg13_lv_pmos  w=1.50u  l=10.0u  ng=3
+XMPR2  q2    rd     q1    vdd  sg13_lv_pmos  w=1.50u  l=10.0u  ng=3
+XMPR3  q3    rd     q2    vdd  sg13_lv_pmos  w=1.50u  l=10.0u  ng=3
+XMPR4  rd    rd     q3    vdd  sg13_lv_pmos  w=1.50u  l=10.0u  ng=3
 XMSP   vbp   winb   rd    vdd  sg13_lv_pmos  w=0.30u  l=2.00u  ng=1
 XMPQ   rd    win    vdd   vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
 
