@@ -59,6 +59,15 @@ def main():
     print(f"error_din_fall_pct = {worst['rise']:.3f}")
     print(f"error_max_pct = {max(worst.values()):.3f}")
 
+    # delay of each din polarity, rx_clk duty cycle
+    delays = bench.din_delays(time, data["v(din)"], time, data["v(x1.ddin_b)"], setup.vdd)
+    print(f"delay_din_rise_us = {delays['rise'] * 1e6:.3f}")
+    print(f"delay_din_fall_us = {delays['fall'] * 1e6:.3f}")
+    falls = measure.crossings(time, data["v(rx_clk)"], setup.vdd / 2, "fall", "rx_clk")
+    resets = measure.crossings(time, data["v(x1.xcore.gate)"], setup.vdd / 2, "fall", "gate")
+    duty = measure.duty_cycle_pct(clock[clock > bench.START_S], falls, resets)
+    print(f"duty_pct = {duty:.2f}")
+
 
 if __name__ == "__main__":
     main()

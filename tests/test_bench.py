@@ -67,3 +67,31 @@ def test_delay_of_without_edges_fails():
     flat = np.zeros_like(time)
     with pytest.raises(MeasurementError):
         bench.delay_of(time, flat, time, flat + VDD, VDD)
+
+
+def test_din_delays_by_polarity_both_orders():
+    time, din, ddin_b = delayed_pair(4e-6, 7e-6)
+    found = bench.din_delays(time, din, time, ddin_b, VDD)
+    assert found["rise"] == pytest.approx(4e-6, abs=2e-8)
+    assert found["fall"] == pytest.approx(7e-6, abs=2e-8)
+    time, din, ddin_b = delayed_pair(7e-6, 4e-6)
+    found = bench.din_delays(time, din, time, ddin_b, VDD)
+    assert found["rise"] == pytest.approx(7e-6, abs=2e-8)
+    assert found["fall"] == pytest.approx(4e-6, abs=2e-8)
+
+
+def test_din_delays_need_the_inverted_copy():
+    # a copy of din's own polarity has no matching edge before the next din edge
+    time, din, ddin_b = delayed_pair(6e-6, 6e-6)
+    with pytest.raises(MeasurementError):
+        bench.din_delays(time, din, time, VDD - ddin_b, VDD)
+
+
+def test_din_delays_without_edges_fail():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasurementError):
+        bench.din_delays(time, np.zeros_like(time), time, np.full_like(time, VDD), VDD)
+    garbled = np.zeros_like(time)
+    garbled[50] = np.nan
+    with pytest.raises(MeasurementError):
+        bench.din_delays(time, garbled, time, np.full_like(time, VDD), VDD)

@@ -254,3 +254,55 @@ def test_high_while_low_catches_rise_in_reset():
 def test_high_while_low_quiet_clock():
     time, clock, gate = reset_case(22e-6, 25e-6)
     assert measure.high_while_low(time, clock, gate, VDD, grace=1e-6) == []
+
+
+# ------------------------------------------------------------------------------
+# Delays and duty cycle
+# ------------------------------------------------------------------------------
+
+def test_edge_delays_known_answer():
+    sources = [100e-6, 300e-6]
+    targets = [104e-6, 307e-6]
+    assert measure.edge_delays(sources, targets, sources) == pytest.approx([4e-6, 7e-6])
+
+
+def test_edge_delays_skip_a_missing_target():
+    # the target of the first edge is missing; the target after the second
+    # edge must not be taken for it
+    sources = [100e-6, 300e-6]
+    assert measure.edge_delays(sources, [307e-6], sources) == pytest.approx([7e-6])
+    assert measure.edge_delays(sources, [], sources).size == 0
+
+
+def test_edge_delays_reject_garbled_edges():
+    with pytest.raises(MeasurementError):
+        measure.edge_delays([100e-6, float("nan")], [104e-6], [100e-6])
+    with pytest.raises(MeasurementError):
+        measure.edge_delays(["late"], [104e-6], [100e-6])
+
+
+def test_duty_cycle_of_40_percent_square():
+    time, value = square(10e3, 1.05e-3, rise=20e-9, phase=20e-6)
+    rises = measure.crossings(time, value, VDD / 2, "rise")
+    # falling edges 10 us earlier than those of the 50% square
+    falls = measure.crossings(time, value, VDD / 2, "fall") - 10e-6
+    assert measure.duty_cycle_pct(rises, falls) == pytest.approx(40.0, abs=0.01)
+    # the inverted clock reads 60%, so a swapped edge is caught
+    assert measure.duty_cycle_pct(falls, rises) == pytest.approx(60.0, abs=0.01)
+
+
+def test_duty_cycle_leaves_out_reset_cycles():
+    rises = [0.0, 100e-6, 200e-6, 300e-6]
+    falls = [40e-6, 140e-6, 210e-6]
+    # the third cycle is cut short by a reset at 205 us
+    assert measure.duty_cycle_pct(rises, falls, resets=[205e-6]) == pytest.approx(40.0)
+    assert measure.duty_cycle_pct(rises, falls) == pytest.approx(100 * 90e-6 / 300e-6)
+
+
+def test_duty_cycle_without_whole_cycle_fails():
+    with pytest.raises(MeasurementError):
+        measure.duty_cycle_pct([0.0], [40e-6])
+    with pytest.raises(MeasurementError):
+        measure.duty_cycle_pct([0.0, 100e-6], [40e-6], resets=[50e-6])
+    with pytest.raises(MeasurementError):
+        measure.duty_cycle_pct([0.0, float("inf")], [40e-6])

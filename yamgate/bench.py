@@ -280,3 +280,22 @@ def delay_of(din_time, din, ddin_time, ddin, vdd):
     if not delays:
         raise measure.MeasurementError("no din edge reached ddin_b")
     return float(np.median(delays))
+
+
+def din_delays(din_time, din, ddin_time, ddin, vdd):
+    """Median delay from din to ddin_b for each din polarity, by name.
+
+    A rising din edge is matched with the next falling ddin_b edge, a falling
+    one with the next rising edge, and neither past the next din edge.
+    """
+    rises = measure.crossings(din_time, din, vdd / 2, "rise", "din")
+    falls = measure.crossings(din_time, din, vdd / 2, "fall", "din")
+    both = np.concatenate([rises, falls])
+    found = {}
+    for name, sources, target_edge in (("rise", rises, "fall"), ("fall", falls, "rise")):
+        targets = measure.crossings(ddin_time, ddin, vdd / 2, target_edge, "ddin_b")
+        delays = measure.edge_delays(sources, targets, both)
+        if delays.size == 0:
+            raise measure.MeasurementError(f"no {name} of din reached ddin_b")
+        found[name] = float(np.median(delays))
+    return found

@@ -169,6 +169,60 @@ def sampled_bits(clock_time, clock, data_time, data, vdd, settle):
     return pairs
 
 
+def edge_times(edges, name="edges"):
+    """Edge times as a sorted float array, rejecting anything not finite."""
+    try:
+        edges = np.asarray(edges, dtype=float).ravel()
+    except (TypeError, ValueError) as exc:
+        raise MeasurementError(f"{name}: not numeric") from exc
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name}: holds NaN or infinity")
+    return np.sort(edges)
+
+
+def edge_delays(source_edges, target_edges, limits):
+    """Delay from each source edge to the first target edge after it.
+
+    A target edge counts only if it comes before the next moment in limits
+    (every source edge of either polarity, for example), so a missing target
+    edge is never replaced by a later one. Edges with no target are left out.
+    """
+    source_edges = edge_times(source_edges, "delay sources")
+    target_edges = edge_times(target_edges, "delay targets")
+    limits = edge_times(limits, "delay limits")
+    delays = []
+    for edge in source_edges:
+        after = limits[limits > edge]
+        limit = after[0] if after.size else np.inf
+        found = target_edges[(target_edges > edge) & (target_edges < limit)]
+        if found.size:
+            delays.append(found[0] - edge)
+    return np.array(delays)
+
+
+def duty_cycle_pct(rises, falls, resets=()):
+    """High time of a clock as a percentage of its period, over whole cycles.
+
+    A cycle runs from one rising edge to the next and must hold exactly one
+    falling edge and no reset; cycles cut by a reset are left out.
+    """
+    rises = edge_times(rises, "duty rises")
+    falls = edge_times(falls, "duty falls")
+    resets = edge_times(resets, "duty resets")
+    high = period = 0.0
+    cycles = 0
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1 or np.any((resets > start) & (resets < stop)):
+            continue
+        high += inside[0] - start
+        period += stop - start
+        cycles += 1
+    if cycles == 0:
+        raise MeasurementError("duty cycle: no whole clock cycle")
+    return 100.0 * high / period
+
+
 def first_edge_errors(clock_edges, data_edges, bit_time):
     """Distance of the first clock edge after each delayed data edge from the
     delayed bit's centre, in percent of a bit, one figure for each data edge.
