@@ -3,8 +3,6 @@ ring free-running frequency against DAC code
 * ring.sp  Free-running frequency at the code ends and carries
 * ==============================================================================
 
-.csparam vdd = {vdd}
-
 * ------------------------------------------------------------------------------
 * Supply
 * ------------------------------------------------------------------------------
@@ -62,11 +60,22 @@ XCddin ddin_b  0  cparasitic  c=2f
 * ------------------------------------------------------------------------------
 * Frequency per code
 * ------------------------------------------------------------------------------
-* Each run lasts 6.5 periods of a 3.5 kHz ring at code 0, scaled with the
-* code, which covers the slow corner. Three periods are measured from the
-* third rising edge of rx_clk on, after the start from reset has settled.
-* Steps are capped at 0.1 us. At 0.2 us and above the solver stalls on the
-* square-up and reset edges in some runs.
+* Each run may last 6.5 periods of a 3.5 kHz ring at code 0, scaled with the
+* code, which covers the slow corner, but autostop ends it at the sixth rising
+* edge of rx_clk, so its length follows the corner's own period. Three
+* periods are measured from the third rising edge on, after the start from
+* reset has settled.
+*
+* Steps are capped at 0.25 us. At 0.5 us the run at code 255 and tt stopped
+* with "timestep too small" on an rx_clk edge: a step across the square-up
+* edge drove the Newton iteration far outside the rails and into NaN.
+.csparam vdd          = {vdd}
+.csparam offset_units = 112
+.csparam step_cap     = 0.25u
+
+.option autostop
+.meas tran ring_edge_sixth when v(rx_clk)={vdd/2} rise=6
+
 .control
 let half = vdd / 2
 let freq = vector(18)
@@ -81,14 +90,23 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 254 255 109
     alter vc$&bit dc = $&level
     let bit = bit + 1
   end
-  let period = 112 / (3.5e3 * (112 + value))
-  let stop = 10e-6 + 6.5 * period
-  tran 0.1u $&stop 0 0.1u
+  let stop = 10e-6 + 6.5 * offset_units / (3.5e3 * (offset_units + value))
+  tran 0.1u $&stop 0 $&step_cap
   meas tran ring_edge_first when v(rx_clk)=$&half rise=3
   meas tran ring_edge_last  when v(rx_clk)=$&half rise=6
   let measured = 3 / (ring_edge_last - ring_edge_first)
   let const.freq[const.index] = measured
   echo "freq_code{$code}_hz = $&measured"
+  if value = 109
+    meas tran ring_edge_4 when v(rx_clk)=$&half rise=4
+    meas tran ring_edge_5 when v(rx_clk)=$&half rise=5
+    meas tran ring_fall_3 when v(rx_clk)=$&half fall=3
+    meas tran ring_fall_4 when v(rx_clk)=$&half fall=4
+    meas tran ring_fall_5 when v(rx_clk)=$&half fall=5
+    let high = ring_fall_3 - ring_edge_first + ring_fall_4 - ring_edge_4 + ring_fall_5 - ring_edge_5
+    let duty = 100 * high / (ring_edge_last - ring_edge_first)
+    echo "duty_code109_pct = $&duty"
+  end
   let const.index = const.index + 1
   destroy
 end
@@ -110,6 +128,9 @@ let falling = mean(steps le 0) * length(steps)
 
 echo "step_max_pct = $&step_max"
 echo "nonmonotonic_steps = $&falling"
+
+* quit before batch mode runs the autostop measure again on the const plot
+quit
 .endc
 
 .end

@@ -95,3 +95,35 @@ def test_din_delays_without_edges_fail():
     garbled[50] = np.nan
     with pytest.raises(MeasurementError):
         bench.din_delays(time, garbled, time, np.full_like(time, VDD), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Free-running run plan
+# ------------------------------------------------------------------------------
+
+def test_ring_stop_covers_the_counted_edges():
+    # settling edge and four periods after the first edge: 5.5 periods of a
+    # 100 us ring after the release
+    assert bench.ring_stop(100e-6) == pytest.approx(bench.RELEASE_S + 550e-6)
+    assert bench.ring_stop(200e-6) - bench.RELEASE_S == pytest.approx(1100e-6)
+    with pytest.raises(ValueError):
+        bench.ring_stop(0.0)
+    with pytest.raises(ValueError):
+        bench.ring_stop(float("nan"))
+
+
+def test_slowest_period_is_the_bound_at_the_reset_code():
+    slowest = bench.slowest_period(bench.RESET_CODE)
+    assert slowest == pytest.approx(1 / (bench.SLOWEST_FRACTION * bench.TARGET_HZ))
+    # scaled with (offset + code): longer at code 0, shorter at code 255
+    offset = bench.OFFSET_UNITS
+    assert bench.slowest_period(0) == pytest.approx(slowest * (offset + bench.RESET_CODE) / offset)
+    assert bench.slowest_period(255) < slowest
+
+
+def test_ring_deck_stops_at_the_last_counted_edge(tmp_path):
+    setup = bench.Setup(header="", netlist="", workdir=tmp_path, vdd=VDD, corner="tt")
+    deck = bench.ring_deck(setup, 109, 1e-3, tmp_path / "ring.raw")
+    last = bench.SETTLE_EDGES + bench.RING_PERIODS + 1
+    assert ".option autostop" in deck
+    assert f"when v(rx_clk)=0.6 rise={last}" in deck

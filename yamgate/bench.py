@@ -31,8 +31,13 @@ RELEASE_S = 20e-6
 MAX_STEP_S = 0.1e-6
 START_S = 120e-6
 SAMPLE_SETTLE_S = 2e-6
-RING_PERIODS = 4
 SEARCH_RUNS = 12
+
+# free-running runs
+RING_STEP_S = 0.25e-6
+RING_PERIODS = 4
+SETTLE_EDGES = 1
+SLOWEST_FRACTION = 0.6
 
 
 # ------------------------------------------------------------------------------
@@ -162,8 +167,10 @@ write {raw} {' '.join(saves)}
 def ring_deck(setup, code, stop, raw):
     """Reference, DAC and core at one code, din held low, ytrim's sampler and
     clock gate as the load. Standby holds the ring in reset for the first
-    RELEASE_S."""
+    RELEASE_S. The run ends at stop, or with autostop at the last rising edge
+    of rx_clk that ring_frequency counts, whichever comes first."""
     vdd = setup.vdd
+    last_edge = SETTLE_EDGES + RING_PERIODS + 1
     codes = "\n".join(
         f"Vc{bit} c{bit}_src 0 {value * vdd}\nRc{bit} c{bit}_src c{bit} {LOGIC_OHM:g}"
         for bit, value in enumerate(bits_of(code)))
@@ -195,28 +202,47 @@ Xcore  din  iout  cal_en  stby  pd  rx_clk  ddin_b  vdda  0  ycore
 Xsample  sample  sample_b  rx_clk  ddin_b  vdda  vdda  0  sg13g2_dfrbp_1
 Xgate    gclk    rx_clk    0       vdda    0     sg13g2_lgcp_1
 
+.option autostop
+.meas tran ring_edge_last when v(rx_clk)={vdd / 2:g} rise={last_edge}
+
 .control
 save v(rx_clk)
-tran 20n {stop:.9g} 0 {MAX_STEP_S:g}
+tran 20n {stop:.9g} 0 {RING_STEP_S:g}
 write {raw} v(rx_clk)
 .endc
 .end
 """
 
 
+def slowest_period(code):
+    """Longest free-running period the range allows at a code: SLOWEST_FRACTION
+    of the target at the reset code, scaled with (offset + code)."""
+    return (OFFSET_UNITS + RESET_CODE) / (SLOWEST_FRACTION * TARGET_HZ * (OFFSET_UNITS + code))
+
+
+def ring_stop(period):
+    """Latest end of a free-running run: the release, half a period to the
+    first edge, the settling edges and RING_PERIODS measured periods."""
+    if not period > 0:
+        raise ValueError(f"period {period!r} is not positive")
+    return RELEASE_S + (SETTLE_EDGES + RING_PERIODS + 0.5) * period
+
+
 def ring_frequency(setup, code, log=print):
     """Free-running rx_clk frequency at one code.
 
-    The run is long enough for the slowest ring the range allows at that code,
-    0.6 of the target at the reset code, scaled with (112 + code).
+    The run may last as long as the slowest ring the range allows, but
+    autostop ends it at the last edge counted, so its length follows the
+    corner's own period. Edges after the release are counted, the first
+    SETTLE_EDGES are dropped and the last RING_PERIODS periods must agree
+    within 0.2%.
     """
-    slowest = 0.6 * TARGET_HZ * (OFFSET_UNITS + code) / (OFFSET_UNITS + RESET_CODE)
-    stop = START_S + (RING_PERIODS + 2) / slowest
     raw = setup.workdir / f"ring_{code}.raw"
-    sim.run(ring_deck(setup, code, stop, raw), setup.workdir, name=f"ring_{code}")
+    deck = ring_deck(setup, code, ring_stop(slowest_period(code)), raw)
+    sim.run(deck, setup.workdir, name=f"ring_{code}")
     data = sim.read_raw(raw)
     edges = measure.crossings(data["time"], data["v(rx_clk)"], setup.vdd / 2, "rise", "rx_clk")
-    edges = edges[edges > START_S]
+    edges = edges[edges > RELEASE_S][SETTLE_EDGES:]
     measure.settled_periods(edges, RING_PERIODS, 2e-3)
     frequency = measure.frequency(edges, RING_PERIODS)
     log(f"# code {code}: {frequency:.2f} Hz")
@@ -226,9 +252,10 @@ def ring_frequency(setup, code, log=print):
 def trim_search(setup, log=print):
     """Smallest code whose free-running frequency is at least the target.
 
-    Frequency goes nearly as (112 + code), so one run at the reset code gives
-    the first guess; neighbours are then run until the boundary is found.
-    Returns the code and the frequencies at the reset code and at the code.
+    Frequency goes nearly as (offset + code), so one run at the reset code
+    gives the first guess; neighbours are then run until the boundary is
+    found. Returns the code and the frequencies at the reset code and at the
+    code.
     """
     measured = {RESET_CODE: ring_frequency(setup, RESET_CODE, log)}
     guess = math.ceil((OFFSET_UNITS + RESET_CODE) * TARGET_HZ / measured[RESET_CODE]
