@@ -67,3 +67,63 @@ def test_delay_of_without_edges_fails():
     flat = np.zeros_like(time)
     with pytest.raises(MeasurementError):
         bench.delay_of(time, flat, time, flat + VDD, VDD)
+
+
+def test_din_delays_by_polarity_both_orders():
+    time, din, ddin_b = delayed_pair(4e-6, 7e-6)
+    found = bench.din_delays(time, din, time, ddin_b, VDD)
+    assert found["rise"] == pytest.approx(4e-6, abs=2e-8)
+    assert found["fall"] == pytest.approx(7e-6, abs=2e-8)
+    time, din, ddin_b = delayed_pair(7e-6, 4e-6)
+    found = bench.din_delays(time, din, time, ddin_b, VDD)
+    assert found["rise"] == pytest.approx(7e-6, abs=2e-8)
+    assert found["fall"] == pytest.approx(4e-6, abs=2e-8)
+
+
+def test_din_delays_need_the_inverted_copy():
+    # a copy of din's own polarity has no matching edge before the next din edge
+    time, din, ddin_b = delayed_pair(6e-6, 6e-6)
+    with pytest.raises(MeasurementError):
+        bench.din_delays(time, din, time, VDD - ddin_b, VDD)
+
+
+def test_din_delays_without_edges_fail():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(MeasurementError):
+        bench.din_delays(time, np.zeros_like(time), time, np.full_like(time, VDD), VDD)
+    garbled = np.zeros_like(time)
+    garbled[50] = np.nan
+    with pytest.raises(MeasurementError):
+        bench.din_delays(time, garbled, time, np.full_like(time, VDD), VDD)
+
+
+# ------------------------------------------------------------------------------
+# Free-running run plan
+# ------------------------------------------------------------------------------
+
+def test_ring_stop_covers_the_counted_edges():
+    # settling edge and four periods after the first edge: 5.5 periods of a
+    # 100 us ring after the release
+    assert bench.ring_stop(100e-6) == pytest.approx(bench.RELEASE_S + 550e-6)
+    assert bench.ring_stop(200e-6) - bench.RELEASE_S == pytest.approx(1100e-6)
+    with pytest.raises(ValueError):
+        bench.ring_stop(0.0)
+    with pytest.raises(ValueError):
+        bench.ring_stop(float("nan"))
+
+
+def test_slowest_period_is_the_bound_at_the_reset_code():
+    slowest = bench.slowest_period(bench.RESET_CODE)
+    assert slowest == pytest.approx(1 / (bench.SLOWEST_FRACTION * bench.TARGET_HZ))
+    # scaled with (offset + code): longer at code 0, shorter at code 255
+    offset = bench.OFFSET_UNITS
+    assert bench.slowest_period(0) == pytest.approx(slowest * (offset + bench.RESET_CODE) / offset)
+    assert bench.slowest_period(255) < slowest
+
+
+def test_ring_deck_stops_at_the_last_counted_edge(tmp_path):
+    setup = bench.Setup(header="", netlist="", workdir=tmp_path, vdd=VDD, corner="tt")
+    deck = bench.ring_deck(setup, 109, 1e-3, tmp_path / "ring.raw")
+    last = bench.SETTLE_EDGES + bench.RING_PERIODS + 1
+    assert ".option autostop" in deck
+    assert f"when v(rx_clk)=0.6 rise={last}" in deck
