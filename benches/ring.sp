@@ -70,7 +70,7 @@ XCddin ddin_b  0  cparasitic  c=2f
 * with "timestep too small" on an rx_clk edge: a step across the square-up
 * edge drove the Newton iteration far outside the rails and into NaN.
 .csparam vdd          = {vdd}
-.csparam offset_units = 112
+.csparam offset_units = 130
 .csparam step_cap     = 0.25u
 
 .option autostop

@@ -13,7 +13,7 @@ from yamgate import measure, sim
 
 TARGET_HZ = 10e3
 RESET_CODE = 109
-OFFSET_UNITS = 112
+OFFSET_UNITS = 130
 LEAVES = ("yref", "ydac", "ycore", "ytrim")
 
 # input drive
