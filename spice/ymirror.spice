@@ -58,7 +58,7 @@ XMSN   vbp   winb   r4    vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
 
 * The release diode has a gate node of its own, joined to vbp in the window
 * and held at vdd outside it. With its gates on vbp, its stack nodes rose to
-* vdd as the window closed and kicked vbp by 7 mV through the gate oxide.
+* vdd as the window closed and kicked vbp by millivolts through the oxide.
 * Its switch is long because at L = 0.5 um it leaked 80 pA from vdd into
 * vbp at fast, which weakened the ring's PMOS by 4%.
 XMPR1  q1    rd     vdd   vdd  sg13_lv_pmos  w=1.50u  l=10.0u  ng=3
@@ -79,7 +79,7 @@ XMNW2  nw1   vbn    vss   vss  sg13_lv_nmos  w=0.50u  l=10.0u  ng=1
 * winb is low while w is high and pd is low. The long PMOS limits the
 * crowbar current on the slow edge of w. Two inverters sharpen winb, because
 * on an edge of a few microseconds the sink and the diode let go at
-* different moments, which kicked vbp by 15 mV at slow.
+* different moments and kicked vbp by up to 15 mV at slow.
 XMGPA  wn    w      vdd   vdd  sg13_lv_pmos  w=0.15u  l=4.00u  ng=1
 XMGPB  wn    pd_b   vdd   vdd  sg13_lv_pmos  w=0.15u  l=0.50u  ng=1
 XMGNA  wn    w      ng1   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
