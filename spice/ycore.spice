@@ -43,19 +43,4 @@ Xring3   o2   o3   gate  vss     vdda  vbn  vbp  vdda  vss  ystage
 
 Xsqclk   o3   rx_clk  pd    vbns vbps vdda  vss  ysquare
 
-* ------------------------------------------------------------------------------
-* Wire loads, estimated
-* ------------------------------------------------------------------------------
-XCo1     o1      vss  cparasitic  c=2f
-XCo2     o2      vss  cparasitic  c=2f
-XCo3     o3      vss  cparasitic  c=2f
-XCgate   gate    vss  cparasitic  c=4f
-XCgateb  gate_b  vss  cparasitic  c=2f
-XCvbn    vbn     vss  cparasitic  c=4f
-XCvbp    vbp     vdda cparasitic  c=4f
-XCdinb   din_b   vss  cparasitic  c=2f
-XCddly   ddly    vss  cparasitic  c=2f
-XCclk    rx_clk  vss  cparasitic  c=2f
-XCddinb  ddin_b  vss  cparasitic  c=2f
-
 .ends ycore

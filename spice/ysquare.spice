@@ -38,8 +38,4 @@ XMN2L  q2    vbn   vss   vss  sg13_lv_nmos  w=1.30u  l=0.50u  ng=1
 XMP3S  out   n2    vdd   vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
 XMN3S  out   n2    vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
-* wire loads, estimated
-XCn1   n1    vss   cparasitic  c=1f
-XCn2   n2    vss   cparasitic  c=1f
-
 .ends ysquare
