@@ -31,6 +31,6 @@ XMNR  out   reset  vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-XC1   out   vss    cap_cmim  w=17.15u  l=17.15u
+XC1   out   vss    cap_cmim  w=16.55u  l=16.55u
 
 .ends ystage
