@@ -77,9 +77,9 @@ Rgate  gsrc  gate  10k
 Vgb    gbsrc 0  pwl(0 {supply} 2u {supply} 2.01u 0)
 Rgb    gbsrc gate_b  10k
 
-X1  o3  o1  gate  0       vbn  vbp  vdd  0  ystage_sweep
-X2  o1  o2  vdd   gate_b  vbn  vbp  vdd  0  ystage_sweep
-X3  o2  o3  gate  0       vbn  vbp  vdd  0  ystage_sweep
+X1  o3  o1  gate  0       gate  vbn  vbp  vdd  0  ystage_sweep
+X2  o1  o2  vdd   gate_b  vdd   vbn  vbp  vdd  0  ystage_sweep
+X3  o2  o3  gate  0       vdd   vbn  vbp  vdd  0  ystage_sweep
 
 * clock square-up and wire loads as in ycore
 Xclk   o3  clk  low  vbn  vbp  vdd  0  ysquare
