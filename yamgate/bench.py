@@ -101,9 +101,15 @@ def macro_deck(setup, code, din_points, stop, raw, saves, title):
 
     The supplies ramp up from zero, so the run starts from a trivial operating
     point and every block goes through its own start-up first. Standby holds
-    the ring in reset until the code is loaded. Steps are capped at 0.1 us,
-    because at 0.5 us most runs stop with "timestep too small" on din, pd or
-    a code bit while the ring switches.
+    the ring in reset until the code is loaded.
+
+    Steps are capped at 0.1 us. A longer step that lands on a square-up,
+    XNOR or sampler edge can send the Newton iteration far outside the rails,
+    because the kit's PSP models in ngspice have no voltage limiting. The
+    iterate then ends in NaN, every shorter retry starts from it, and the run
+    stops with "timestep too small" on din or pd, merely the first nodes that
+    ngspice checks. At 0.25 us the runs passed at tt and stopped at slow on an
+    rx_clk edge.
     """
     vdd = setup.vdd
     trim = "\n".join(
