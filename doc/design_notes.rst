@@ -106,6 +106,19 @@ that current for about a microsecond, so the window closes after 0.5 to
 0.7 us, once the branch has slewed the line. The line carries 12 to 13.5 pF,
 not the 20 pF of the plan, because the units are fewer, longer fingers.
 
+2.5 First DAC step near its limit
+---------------------------------
+
+The first code step is one unit against the offset, so with 112 offset units
+the ring deck gave 0.91% against the 1% step limit at every corner. The offset
+is now 130 units, which gives 0.78% at tt (ring deck, extracted core). The
+range ends then shrink from 3.28 to 2.96 times code 0, so the ring load was
+rescaled to put code 0 at fast and code 255 at slow at about 22% from their
+limits each. A margin of 20% at the supply crossings as well (slow silicon at
+1.32 V, fast silicon at 1.08 V) would need an offset under about 80 units,
+which the step limit forbids, so those crossings keep 2 to 5%
+(``doc/crossed_corners.rst``).
+
 3. Timing core
 ==============
 
@@ -128,7 +141,8 @@ A series NMOS switch on iin, two-finger stack limiters in ysquare, a 13 um
 third-stage limiter and series cut devices in the ring stages, which left a
 node floating between two off devices at every reset, each stalled the solver.
 They were replaced by a short rhigh strip on iin, single long limiters, a plain
-third stage and reset devices without cut devices.
+third stage and reset devices without cut devices. The cut devices came back
+in note 3.6 and run clean since the charge tolerance of note 1.4.
 
 3.4 First square-up stage lag
 -----------------------------
@@ -143,6 +157,68 @@ sampling edge.
 The square-up limiters shared vbn and vbp with the ring, so their gate charge
 at every data edge kicked the ring's bias lines. They now take those lines
 through an RC of about 0.14 us (rhigh and cap_cmim).
+
+3.6 Reset fight of ring stage 1
+-------------------------------
+
+While gate was low, stage 1 held o1 high against its input o3, which was also
+high, so its pull-down drew twice the DAC current for as long as the ring was
+held: about 18 nA in standby. Every ystage now has a series cut device between
+its output and its NMOS switch. Stage 1 drives it from gate, which makes it a
+NAND of o3 and gate, and the other three stages tie it on, so the delay stage
+still matches the ring device for device. Standby fell from 96.4 to 69.9 nW at
+tt (standby bench, schematic). The node between the cut device and the switch
+floats whenever a reset comes while the input is low, which stalled the solver
+in an earlier attempt (note 3.3); with ``chgtol=1e-16`` the free-running,
+release, edge and stage-match runs ran clean.
+
+3.7 Slow return of vbp after power-down
+---------------------------------------
+
+After pd fell, vbp came back from the rail through the iin/4 leg alone, with
+about 0.8 pF on it (mostly the square-up filter cap), so at slow the ring
+started about 280 us after pd fell and its first full period after 200 us was
+3.17% long. For a window after pd falls, ymirror now switches a sink of three
+legs and a diode of three stacks, at the leg's density, onto vbp, so the line
+lands at its final level four times faster. The window is a MIM precharged in
+power-down and discharged by a copy of iin/2, so it scales with the current.
+pd_release_period is now 0.025%, 0.013% and 0.007% at tt, slow and fast
+(pdrel bench, schematic). The branch draws no static current. Four attempts
+failed on the way:
+
+- three legs with the diode's gates on vbp and a window of one unit copy: the
+  window closed at 95 us at slow with vbp still 48 mV high (0.17%);
+- seven legs and a window of iin/2: the slow winb edge opened the sink and
+  diode switches at different moments, a 15 mV kick on vbp (0.59% at slow);
+- the same with winb squared by two inverters: the diode's stack nodes rose
+  to vdd through about 2 pF of gate oxide, a 7 mV kick (0.33% at slow);
+- the diode on its own gate node, held at vdd outside the window: the kick
+  went, but the 0.3/0.5 um switch leaked 80 pA into vbp at fast and slowed the
+  ring by 1.6%. The switch is now 2 um long (22 pA).
+
+3.8 rx_clk duty cycle
+---------------------
+
+rx_clk is high for 40%, 44% and 36% of a period at tt, slow and fast (ring
+deck, code 109), and din to ddin_b takes about 4.2 us for a rising and 7.5 us
+for a falling din edge at tt. The starving lines are not the cause: ring stage
+1 rises and falls within 7% (16% at fast) of each other, o3 has a duty cycle
+of 49 to 50%, and the delay stage's output rises in 4.2 us and falls in 3.5 us
+after din_b. The first stage of ysquare trips well below mid-rail (0.24 V
+falling and 0.43 V rising on o3 at tt, 0.09 and 0.33 V at fast), which
+shortens the high phase of rx_clk and delays the falling data path. A first
+stage that trips near mid-rail is the fix and is not built yet. Unbalancing
+the starving lines to hide it would make the ring more sensitive to node
+capacitance.
+
+3.9 Ring slowed by the drawn core
+---------------------------------
+
+With the cut device of note 3.6 and the wiring of the drawn core (20 to 40 fF
+on o1 to o3), the ring ran about 7% slower than the schematic at the 17.15 um
+load: code 255 gave 12.5 kHz at slow, 14% above its limit. The load is now
+16.55 um square, which puts code 255 at slow at 13.4 kHz and code 0 at fast at
+6.95 kHz (range bench, extracted core).
 
 4. Always-on logic
 ==================
@@ -200,3 +276,72 @@ clock's square-up chain, so the overlap is the intended behaviour of design
 review finding R1, not a spurious edge. The check now excuses an overlap only
 where rx_clk was already high as gate fell and falls within 1 us of it; a
 clock that rises while gate is low still fails the bench.
+
+5.3 Stage match moved with corner
+---------------------------------
+
+The first stage-match figure compared the delay stage with a sixth of the
+free-running period. It gave 0.80, 0.68 and 0.61 at slow, tt and fast (match
+deck, schematic), because the delay stage sees the sharp din_b edge while the
+ring stages see each other's slow ramps, and the switching point of a starved
+stage on a slow ramp moves with corner. The figure now compares the delay
+stage's pull-down after din_b rises with ring stage 1's pull-down after gate
+releases the ring. Both see a sharp edge, and the figure is 0.91 to 0.96 over
+the corners on the schematic and 0.93 to 1.00 extracted. One mismatch sample
+of the first version stopped with "timestep too small" on iin, fed by an ideal
+current source with 10 fF on the node. With the 70 fF that the DAC array's
+drains put there, the sample ran.
+
+5.4 Standby power
+-----------------
+
+The stretch row asks for 60 nW at tt. With the reset fight of note 3.6 gone
+standby is 71.4 nW (standby bench, extracted core, 130-unit offset). A probe
+of the device currents at tt put the rest at 9.3 nA in the reference, 19.6 nA
+in the DAC master, 8.9 nA of DAC output into ymirror, 5.9 nA in the bits
+steered to ground, 6.8 nA in the mirror legs and 6.7 nA of ytrim leakage.
+Stopping the legs in standby would leave about 62 nW, but the square-up chains
+and the delay stage would then need holding (note 3.1) and vbp3 and vbn3 would
+take tens of microseconds to return. Opening ymirror's input would remove the
+DAC output, but vbn would then recharge for about 40 us at slow on every exit.
+Halving the DAC master current would give about 58 nW by the probe's figures,
+but its effect on the release of the gate line has not been simulated. The
+row stays open with 71.4 nW.
+
+6. Layout of the timing core
+============================
+
+6.1 Folded resistors in LVS
+---------------------------
+
+The folded rhigh strips of ycore first extracted at 19.58 and 103.54 um
+against the schematic's 18.4 and 100 um, because the extraction counts each
+fold as two widths and the poly space. The segments of ``layout/ycore.py`` are
+shortened so that the extracted length matches. The kit's ngspice model counts
+a fold as about 0.68 um, so the drawn strips simulate 1.5 to 2.7% low.
+
+6.2 DRC
+-------
+
+Neighbouring resistors 0.3 um apart broke EXTB.b and Sal.b, and are now 1 um
+apart. The last tap contact of a strip sat too near its end (Cnt.c), and the
+contact count is now taken from the strip's length.
+
+6.3 Ring node wiring
+--------------------
+
+With routing tracks at a 0.5 um pitch the extracted wiring on o3 was 58 fF and
+on o2 27 fF. Tracks at 0.8 or 1.2 um cut o3 to about 44 fF but made the cell
+214 or 278 um tall. One free track on either side of the ring and delay nodes
+gives 40 fF on o3 at 179 um. Placing each square-up chain under its source cut
+ddly from 31.6 to 22.1 fF.
+
+6.4 Planted layout fault
+------------------------
+
+The planted fault must add enough capacitance to ddly to move the stage match
+past its limit. A narrow ddly spine at the cell edge added 21 fF, a wide strap
+between vss and vdda 80 fF, and the strap outside vdda that the fault draws
+adds 62 fF, which moves the stage match from 0.93, 0.94 and 1.00 to 1.09, 1.08
+and 1.19 at tt, slow and fast (match deck, extracted).
+

@@ -87,3 +87,81 @@ Each was checked by the shortest run that shows it.
 |     |          |                                             | storing the complement for the 1 bits) is   |                                          |
 |     |          |                                             | on the pending list.                        |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+
+3. Findings on the first build
+==============================
+
+The whole macro in first-cut transistors was reviewed from its netlists, its
+benches and the waveforms of a clean-clone CI run. The table gives each
+finding with its fix as built.
+
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| #   | Severity | Failing case                                | Fix or state                                | Covered by                               |
++=====+==========+=============================================+=============================================+==========================================+
+| R9  | serious  | pd_release_period missed at slow with       | A release branch of three legs and three    | pdrel bench at every corner              |
+|     |          | 3.17%: vbp came back from the rail through  | PMOS stacks at the leg's density joins vbp  | (pd_release_period)                      |
+|     |          | the iin/4 leg, and the ring started about   | for a window timed by a copy of iin/2       |                                          |
+|     |          | 280 us after pd fell.                       | (design notes, Section 3.7). 0.025%, 0.013% |                                          |
+|     |          |                                             | and 0.007% at tt, slow and fast on the      |                                          |
+|     |          |                                             | schematic.                                  |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R10 | serious  | While gate was low, ring stage 1 held its   | A series cut device in every ystage, driven | standby bench; stage_match of the ycore  |
+|     |          | output high against its input with twice    | by gate in stage 1 and tied on in the       | configuration; edge and macro rows       |
+|     |          | the DAC current, about 18 nA for all of     | others, so the four stages stay identical   |                                          |
+|     |          | standby.                                    | (design notes, Section 3.6).                |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R11 | serious  | A receive transient took 15 to 20 minutes   | Free-running runs end at their last counted | CI wall time and sign-off CPU time in    |
+|     |          | at a 0.1 us step cap.                       | edge (autostop) with a 0.25 us cap. The     | the README                               |
+|     |          |                                             | receive runs keep 0.1 us (design notes,     |                                          |
+|     |          |                                             | Section 5.1).                               |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R12 | minor    | Standby was 96 nW against the 60 nW stretch | Open at 71.4 nW after R10 (design notes,    | standby_power (stretch), pending list    |
+|     |          | row.                                        | Section 5.4). The DAC master current is the |                                          |
+|     |          |                                             | next lever.                                 |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R13 | serious  | Start-up had been shown at three corners    | Project row startup_mismatch: 20 fixed-seed | startup_mismatch                         |
+|     |          | only, never under mismatch, and one dac     | samples at slow from the 1 ms ramp, no      |                                          |
+|     |          | sample had fallen into the reference's      | nodeset. Every sample settles within        |                                          |
+|     |          | zero-current state.                         | 0.0002%.                                    |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R14 | minor    | freq_step had 9% margin at every corner and | Offset raised to 130 units (0.78% step) and | ring bench, range bench, make crossed    |
+|     |          | code 255 at slow silicon and 1.32 V had 2%. | the ring load rescaled, so freq_low and     |                                          |
+|     |          |                                             | freq_high keep about 22% (design notes,     |                                          |
+|     |          |                                             | Section 2.5). The supply and passive        |                                          |
+|     |          |                                             | crossings keep 2 to 5%, which the step      |                                          |
+|     |          |                                             | limit leaves no room to raise.              |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R19 | minor    | rx_clk's duty cycle was 39% at tt and 34%   | The starving lines are balanced already;    | ring bench (duty_code109_pct), edge      |
+|     |          | at fast, and din to ddin_b took 4.2 us for  | the first ysquare stage trips below mid-    | bench (delay_din_rise_us,                |
+|     |          | a rising and 7.3 us for a falling din edge. | rail (design notes, Section 3.8). Not built | delay_din_fall_us)                       |
+|     |          |                                             | yet; the benches print the duty cycle and   |                                          |
+|     |          |                                             | both delays.                                |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+
+4. Findings on the plan for the remaining steps
+===============================================
+
+The plan for the drawn core, the model and the calibration logic was read by
+a reviewer who had no part in it. The table gives the findings and their state.
+
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| #   | Severity | Failing case                                | Fix or state                                | Covered by                               |
++=====+==========+=============================================+=============================================+==========================================+
+| R15 | blocking | The sign-off was near 250 CPU-minutes in    | As R11. The README states the CPU time and  | CI wall time and sign-off CPU time in    |
+|     |          | full, over the 120-minute CI limit on two   | what holds it above the 150 CPU-minute      | the README                               |
+|     |          | cores.                                      | budget.                                     |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R16 | serious  | ref_clk floats with vddc cut but drives the | Not built yet: ref_clk meets a gate with    | pending item ref_clk_gate                |
+|     |          | clock inverter of ytrim's lgcp directly: 65 | cal_en first.                               |                                          |
+|     |          | nA at 0.3 V, 13 uA at 0.6 V.                |                                             |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R17 | serious  | No bench simulates the searched code's path | Not built yet: rst_n loads code 109, and    | pending item ytrim_reset                 |
+|     |          | through ytrim, and the held latches come up | the ytrim deck joins the sign-off.          |                                          |
+|     |          | unknown.                                    |                                             |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R18 | serious  | Under a layout fault only labelled nets can | gate, o1 to o3, ddly, din_b, vbn and vbp    | stage_match, stage_match_mismatch,       |
+|     |          | be probed, and first_edge cannot see node   | are labelled on metal. signoff/ycore.toml   | planted fault ycore_ddly_edge_strap      |
+|     |          | capacitance because the calibration re-     | holds stage_match, the delay stage against  |                                          |
+|     |          | trims the period.                           | ring stage 1 at a fixed bias, and the       |                                          |
+|     |          |                                             | planted ddly strap fault aims at it.        |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+

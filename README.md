@@ -27,8 +27,8 @@ The blocks are one SPICE file each in `spice/`.
 | Block | File | Contents |
 |---|---|---|
 | yref | `spice/yref.spice` | weak-inversion beta multiplier, K = 8, rhigh with a triode PMOS string, start-up, power-down switches |
-| ydac | `spice/ydac.spice` | 255 binary-weighted PMOS units and 112 offset units (0.4/40 um fingers), master, release branch for power-down exit |
-| ycore | `spice/ycore.spice` | ring of three ystage, delay stage on a x3 bias leg, yxnor, three ysquare chains, ymirror |
+| ydac | `spice/ydac.spice` | 255 binary-weighted PMOS units and 130 offset units (0.4/40 um fingers), master, release branch for power-down exit |
+| ycore | `spice/ycore.spice`, `layout/ycore.py` | ring of three ystage, delay stage on a x3 bias leg, yxnor, three ysquare chains, ymirror with a release branch for vbp; drawn, and simulated from its extracted layout |
 | ytrim | `spice/ytrim.spice` | kit cells: held code in latches, code gate by cal_en, clock gating for calibration, rx_data sampler |
 | yamgate | `spice/yamgate.spice` | top level with the pins below |
 
@@ -75,11 +75,13 @@ The plot shows the macro bench at tt with data 0.5% fast, from
 
 ## 3. Set-up and use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and the
-`signoff` command on the path. Only a run that ends in SIGNOFF PASS is signed
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout
+(for the kit's PCells), gdstk from PyPI and the `signoff` command on the
+path. Only a run that ends in SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
-The main job, the sign-off of every configuration in `signoff/`:
+The main job, the sign-off of every configuration in `signoff/` after the
+timing core's GDS is built from `layout/ycore.py`:
 
     make signoff
 
@@ -89,8 +91,8 @@ the whole sign-off:
     make test
 
 `.ci/run` installs the packages the project uses (make, patch, numpy, pytest,
-matplotlib for the plot script),
-rebuilds the gm/ID tables (`make build`) and runs `make test`.
+gdstk, and matplotlib for the plot script), rebuilds the gm/ID tables
+(`make build`) and the GDS (`make layout`), and runs `make test`.
 
 A clean clone of commit 5144d2a ran `env HOME=$(mktemp -d) CI=true bash .ci/run`
 in 1740 s (29 minutes) on 8 cores on 2026-12-20, ending in SIGNOFF OPEN. An
@@ -99,9 +101,11 @@ minutes each with their trim search, set the wall time, and their time-out is
 40 minutes. The planted fault adds about a minute at the end.
 
 Other targets: `make tables` rebuilds the gm/ID and stage-delay tables (about
-ten minutes), `make sizes` prints
-the first-cut sizes from them, and `make unit` runs the unit tests alone. While
-designing, one bench runs at one corner with
+ten minutes), `make sizes` prints the first-cut sizes from them, `make unit`
+runs the unit tests alone, `make layout` draws the timing core into
+`build/gds/ycore.gds`, and `make crossed` runs the shortest bench of each block
+at the crossed corners and writes `doc/crossed_corners.rst` (about 25 minutes
+on four cores, outside CI). While designing, one bench runs at one corner with
 `signoff sim signoff/yamgate.toml ring --corner tt`.
 
 ## 4. Pins
