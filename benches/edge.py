@@ -28,7 +28,7 @@ def main():
     saves = ["v(din)", "v(rx_clk)", "v(x1.ddin_b)", "v(x1.xcore.gate)"]
     deck = bench.macro_deck(setup, code, bench.data_points(LEVELS, starts, setup.vdd),
                             stop, raw, saves, f"first edge at code {code}")
-    sim.run(deck, setup.workdir, name="edge")
+    sim.run(deck, setup.workdir, name="edge", timeout=bench.RECEIVE_TIMEOUT_S)
     data = sim.read_raw(raw)
     time = data["time"]
 

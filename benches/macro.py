@@ -30,7 +30,7 @@ def main():
              "i(vvdda)", "i(vvddd)", "i(vvddc)"]
     deck = bench.macro_deck(setup, code, bench.data_points(levels, starts, setup.vdd),
                             stop, raw, saves, f"macro at code {code}, rate {rate_ppm:+.0f} ppm")
-    sim.run(deck, setup.workdir, name="macro")
+    sim.run(deck, setup.workdir, name="macro", timeout=bench.RECEIVE_TIMEOUT_S)
     data = sim.read_raw(raw)
     time = data["time"]
 

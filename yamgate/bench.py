@@ -33,6 +33,9 @@ START_S = 120e-6
 SAMPLE_SETTLE_S = 2e-6
 SEARCH_RUNS = 12
 
+# a receive transient on the extracted core takes 30 to 40 CPU-minutes
+RECEIVE_TIMEOUT_S = 4200
+
 # free-running runs
 RING_STEP_S = 0.25e-6
 RING_PERIODS = 4
