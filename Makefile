@@ -47,5 +47,6 @@ layout:
 # ------------------------------------------------------------------------------
 # Crossed corners, outside the sign-off
 # ------------------------------------------------------------------------------
-crossed:
+crossed: layout
+	signoff extract signoff/ycore.toml ycore
 	$(PYTHON) -m benches.crossed

@@ -259,12 +259,26 @@ run at all three corners, most macro, edge and free-running runs stopped with
 "timestep too small" on din, pd or a code bit, also with 5 to 20 fF of
 estimated wire load on the top-level pins. The KLU solver carried one failing
 free-running run through, stopped on another, and took over 4 minutes for the
-first 11 us of a macro run. The cap stays at 0.1 us.
+first 11 us of a macro run.
 
-The bench time-outs were 20 minutes for the macro, 15 for edge and 10 for range,
-and a whole sign-off run on 8 cores brought the tt macro run to 19 minutes, too
-close to its time-out. They are now 40, 30 and 20 minutes. The whole CI run
-takes about 35 minutes on 8 cores.
+The stall was then traced in the debugger. A step that lands on a square-up,
+XNOR or sampler edge sends the Newton iteration far outside the rails, because
+the kit's PSP models in ngspice apply no voltage limiting. The iterate ends in
+NaN, every shorter retry starts from it, and the run stops with "timestep too
+small" on din or pd, which are merely the first nodes that ngspice checks, so
+no change on the din node or its source can mend it. Free-running runs, whose
+only fast edges are rx_clk's, now run at a 0.25 us cap and end at the last
+edge they count (``.option autostop``), so their length follows the corner's
+own period. At 0.5 us the run at code 255 and tt stopped on an rx_clk edge.
+At 0.25 us the receive run at slow stopped the same way, so the receive
+transients keep the 0.1 us cap.
+
+The drawn core costs more again. Its extracted netlist holds about 1,270
+parasitic capacitors, and a receive transient at tt on it took about
+36 CPU-minutes against 15 to 20 on the schematic, judged from its first
+168 us. A first CI run with the earlier time-outs stopped the tt macro
+transient at 1800 s. The receive transients now have 70 minutes, the macro
+bench 80 and the edge bench 60.
 
 5.2 rx_clk high while gate is low after a reset
 -----------------------------------------------

@@ -34,44 +34,53 @@ The blocks are one SPICE file each in `spice/`.
 
 ## 2. Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-the CI run of 2026-12-20 (`signoff run signoff/yamgate.toml` in a clean clone
-of commit 5144d2a), unless another run is named. The model rows have no model
-yet and are listed in `signoff/pending`, like every other open item.
+The timing core is drawn (`layout/ycore.py`), DRC clean and LVS matched, and
+every bench of `signoff/yamgate.toml` simulates its extracted netlist; the
+other blocks are schematics. The table below gives each row from single-bench
+runs (`signoff sim signoff/yamgate.toml BENCH --corner C`, or the one named)
+made on 2026-12-20 while the circuits were closed; the source column says
+which netlist of ycore each used, and the margin is the distance to the limit
+in percent of the limit. The whole-macro rows (macro_typical, macro_corners,
+first_edge, rx_power) on the extracted core come only from the whole CI run,
+and the last figures of those rows are from the schematic run of commit
+5144d2a. The model rows have no model yet and are listed in `signoff/pending`,
+like every other open item.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| macro_typical, macro_corners: bit errors at -0.5% and +0.5% rate | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| trimmed code (smallest code at or above 10 kHz) | | 114 | 165 | 65 | |
-| frequency error before trim (code 109) and after | | -2.25%, +0.02% | -20.5%, +0.17% | +25.0%, +0.40% | |
-| first_edge: first sampling edge from the delayed bit's centre | 10% | 2.20% | 3.10% | 2.99% | met |
-| freq_low: free-running frequency at code 0 | 9 kHz max | 4.89 kHz | 3.97 kHz | 6.47 kHz | met |
-| freq_high: free-running frequency at code 255 | 11 kHz min | 16.44 kHz | 13.36 kHz | 20.82 kHz | met |
-| freq_step: largest step between adjacent codes | 1% | 0.91% | 0.91% | 0.84% | met |
-| freq_monotonic: steps that do not rise | 0 | 0 | 0 | 0 | met |
-| fast-to-slow spread at code 109 (plan: under 2.68) | | | | 1.57 | |
-| dac_monotonic: non-monotonic codes, 20 mismatch samples | 0 | 0 | | | met |
-| pd_release_dac: DAC current 200 us after pd falls | 2% | 0.067% | 0.0003% | 0.010% | met |
-| pd_release_period: first ring period after 200 us | 2% | 0.0002% | 3.17% | 0.007% | missed at slow |
-| startup: reference current 200 us after a 1 us or 1 ms ramp | 2% | 0.00003% | 0.0009% | 0.0001% | met |
-| rx_power: receiving power, ycal not yet included | 300 nW | 112.7 nW | 65.9 nW | 483.7 nW | met (tt only) |
-| pd_current: vdda current in power-down, 1.2 V, 70 C | 5 nA | 1.66 nA | | | met |
-| pd_logic_leakage: vddd leakage in power-down, 70 C | stated | 29.1 nA | | | stretch |
-| standby_power | 60 nW | 96.4 nW | | | stretch, missed |
-| freq_high_slow_high_supply: code 255, slow silicon at 1.32 V | 11 kHz min | | 11.22 kHz | | met |
-| freq_low_fast_low_supply: code 0, fast silicon at 1.08 V | 9 kHz max | | | 7.92 kHz | met |
+| Row | Limit | tt | slow | fast | Worst margin | Source |
+|---|---|---|---|---|---|---|
+| freq_low: free-running frequency at code 0 | 9 kHz max | | 4.41 kHz | 6.95 kHz | 22.7% | extracted, range bench at 16.55 um |
+| freq_high: free-running frequency at code 255 | 11 kHz min | | 13.38 kHz | 20.47 kHz | 21.7% | extracted, range bench at 16.55 um |
+| freq_step: largest step between adjacent codes | 1% | 0.78% | 0.78% | 0.74% | 21.7% | extracted, ring deck at 17.15 um |
+| freq_monotonic: steps that do not rise | 0 | 0 | 0 | 0 | | extracted, ring deck at 17.15 um |
+| dac_monotonic: non-monotonic codes | 0 | 0 | | | | schematic (ydac), dac deck, tt |
+| pd_release_dac: DAC current 200 us after pd falls | 2% | 0.008% | 0.029% | 0.009% | 98% | schematic, pdrel deck, 112 offset units |
+| pd_release_period: first ring period after 200 us | 2% | 0.025% | 0.013% | 0.007% | 98% | schematic, pdrel deck, 112 offset units |
+| startup: reference current 200 us after a 1 ms ramp | 2% | | 0.00005% | | 99% | schematic (yref), startup deck |
+| startup_mismatch: as startup, 20 samples at slow | 2% | | 0.00018% | | 99% | schematic (yref), startup deck |
+| stage_match: 3 delay-stage delays over a ring-stage delay | 0.82 to 1.06 | 0.93 | 0.94 | 1.00 | 5.7% | extracted, match deck (`signoff/ycore.toml`) at 17.15 um |
+| stage_match_mismatch: as stage_match, 10 samples at tt | 0.70 to 1.25 | 0.84 to 1.00 | | | 20% | schematic, match deck |
+| standby_power (stretch) | 60 nW | 71.4 nW | | | missed | extracted, standby deck |
+| freq_high_slow_high_supply: code 255, slow silicon at 1.32 V | 11 kHz min | | 11.25 kHz | | 2.3% | extracted, range bench at 16.55 um |
+| freq_low_fast_low_supply: code 0, fast silicon at 1.08 V | 9 kHz max | | | 8.54 kHz | 5.1% | extracted, range bench at 16.55 um |
 
-The last two rows are the project's own, at supply crossings that the
-specification's ranges allow beside the locked corners.
+The ring load was reduced from 17.15 to 16.55 um after the ring deck runs, so
+the ring deck's frequencies are not quoted; the step and monotonicity figures
+are ratios and move by well under a tenth of their margin. The last two rows
+are the project's own, at supply crossings that the specification's ranges
+allow beside the locked corners. Their margins are thin because a 130-unit
+offset, which freq_step needs, leaves the DAC a span of only 2.96 to share
+between process, supply and temperature (design notes, Section 2.5).
+`make crossed` records the shortest bench of every block at the supply and
+passive crossings in `doc/crossed_corners.rst`.
 
-At the fast corner the always-on logic leaks 226 nA (ytrim's kit cells at
-1.32 V and 70 C), which is why rx_power there is far above the tt figure; the
-specification holds receiving power at tt only.
+The drawn core is 262.7 by 193.0 um. Its extracted coupling between o3 and
+rx_clk is 0.10 fF (`layout/coupling.py`), so each rx_clk edge moves o3 by
+about 0.25 mV, far too little to trip a ring stage.
 
-![Whole macro at tt, data 0.5% fast](doc/img/macro_tt.png)
+![Timing core layout](doc/img/ycore_layout.png)
 
-The plot shows the macro bench at tt with data 0.5% fast, from
-`doc/plot_macro.py` on that bench's waveforms (schematic, 2026-12-20).
+The layout picture is made by `doc/plot_layout.py` from the GDS that
+`make layout` builds.
 
 ## 3. Set-up and use
 
