@@ -103,11 +103,20 @@ the whole sign-off:
 gdstk, and matplotlib for the plot script), rebuilds the gm/ID tables
 (`make build`) and the GDS (`make layout`), and runs `make test`.
 
-A clean clone of commit 5144d2a ran `env HOME=$(mktemp -d) CI=true bash .ci/run`
-in 1740 s (29 minutes) on 8 cores on 2026-12-20, ending in SIGNOFF OPEN. An
-earlier run of the same circuits took 2097 s. The six macro runs, of 15 to 20
-minutes each with their trim search, set the wall time, and their time-out is
-40 minutes. The planted fault adds about a minute at the end.
+The sign-off now simulates the extracted timing core, and a receive transient
+on it costs about 36 CPU-minutes at tt, judged from the first 168 us of one
+(about 15 to 20 minutes on the schematic). Counted from the single-bench runs,
+the whole sign-off with its planted faults is about 450 CPU-minutes (macro
+about 265, edge 85, ring 45, the rest under 100), three times the budget of
+150, and the six macro runs set a wall time near 60 to 80 minutes on 8 cores.
+That is an estimate: a clean-clone run of commit 798a5fb
+(`env HOME=$(mktemp -d) CI=true bash .ci/run`) was started on 2026-12-20 on
+8 cores shared with other simulations, and its macro transients were still
+running when this was written. An earlier clean-clone run, with the 30-minute
+time-outs of the schematic, stopped the tt macro transient at 1800 s. The
+receive transients have 70 minutes each, the macro bench 80, edge 60, and the
+ring and release decks 45. On a 2-core machine the sign-off would take longer than
+CI's limit of 120 minutes.
 
 Other targets: `make tables` rebuilds the gm/ID and stage-delay tables (about
 ten minutes), `make sizes` prints the first-cut sizes from them, `make unit`
