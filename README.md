@@ -48,6 +48,8 @@ like every other open item.
 
 | Row | Limit | tt | slow | fast | Worst margin | Source |
 |---|---|---|---|---|---|---|
+| trimmed code (smallest code at or above 10 kHz) | | 109 | 160 | 59 | | extracted, trim search of the macro bench, clean-clone run of 798a5fb |
+| frequency error before trim (code 109) and after | | +0.31%, +0.31% | -17.8%, +0.14% | +26.4%, +0.09% | | as above |
 | freq_low: free-running frequency at code 0 | 9 kHz max | | 4.41 kHz | 6.95 kHz | 22.7% | extracted, range bench at 16.55 um |
 | freq_high: free-running frequency at code 255 | 11 kHz min | | 13.38 kHz | 20.47 kHz | 21.7% | extracted, range bench at 16.55 um |
 | freq_step: largest step between adjacent codes | 1% | 0.78% | 0.78% | 0.74% | 21.7% | extracted, ring deck at 17.15 um |
