@@ -42,8 +42,10 @@ made on 2026-12-20 while the circuits were closed; the source column says
 which netlist of ycore each used, and the margin is the distance to the limit
 in percent of the limit. The whole-macro rows (macro_typical, macro_corners,
 first_edge, rx_power) on the extracted core come only from the whole CI run,
-and the last figures of those rows are from the schematic run of commit
-5144d2a. The model rows have no model yet and are listed in `signoff/pending`,
+which had not finished when this was written. On the schematic of the first
+build (clean-clone CI run of 5144d2a) they gave 0 bit errors at every corner
+and both rate offsets, a first sampling edge within 3.1% of a bit and 112.7 nW
+at tt. The model rows have no model yet and are listed in `signoff/pending`,
 like every other open item.
 
 | Row | Limit | tt | slow | fast | Worst margin | Source |
