@@ -359,3 +359,17 @@ between vss and vdda 80 fF, and the strap outside vdda that the fault draws
 adds 62 fF, which moves the stage match from 0.93, 0.94 and 1.00 to 1.09, 1.08
 and 1.19 at tt, slow and fast (match deck, extracted).
 
+6.5 Reset reaches rx_clk late on the drawn core
+-----------------------------------------------
+
+On the extracted core the edge bench stops at tt and slow: where a reset
+arrives in a high phase of rx_clk, rx_clk falls 1.75 to 1.78 us after gate,
+against the 1 us that the bench allows for the reset to pass the ring stage
+and the clock's square-up chain (0.10 to 0.16 us on the schematic, note 5.2).
+Other resets in the same run end the high phase within 0.13 to 0.23 us. No
+rising edge of rx_clk occurs while gate is low, so the sampler sees no extra
+clock. The cause is the first stage of the clock's square-up chain: its
+pull-down is limited to half the DAC current, and the wiring that the layout
+adds to its output node slows the fall that the reset starts. The fix is not
+built yet. Either that node is kept short in the layout or the first stage's
+limit is raised for this transition, and the bench's allowance stays at 1 us.

@@ -42,7 +42,11 @@ made on 2026-12-20 while the circuits were closed; the source column says
 which netlist of ycore each used, and the margin is the distance to the limit
 in percent of the limit. The whole-macro rows (macro_typical, macro_corners,
 first_edge, rx_power) on the extracted core come only from the whole CI run,
-which had not finished when this was written. On the schematic of the first
+which had not finished when this was written. In that run the edge bench
+stopped at tt and slow, because a reset that ends a high phase of rx_clk took
+1.78 us to reach it on the drawn core against the bench's 1 us (design notes,
+Section 6.5), so first_edge is not met on the extracted core yet and the
+sign-off fails on it. On the schematic of the first
 build (clean-clone CI run of 5144d2a) they gave 0 bit errors at every corner
 and both rate offsets, a first sampling edge within 3.1% of a bit and 112.7 nW
 at tt. The model rows have no model yet and are listed in `signoff/pending`,
