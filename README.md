@@ -38,12 +38,12 @@ The timing core is drawn (`layout/ycore.py`), DRC clean and LVS matched, and
 every bench of `signoff/yamgate.toml` simulates its extracted netlist; the
 other blocks are schematics. The table below gives each row from single-bench
 runs (`signoff sim signoff/yamgate.toml BENCH --corner C`, or the one named)
-made on 2026-12-20 while the circuits were closed; the source column says
+made on 2026-12-20; the source column says
 which netlist of ycore each used, and the margin is the distance to the limit
 in percent of the limit. The whole-macro rows (macro_typical, macro_corners,
 first_edge, rx_power) on the extracted core come only from the whole CI run,
-which had not finished when this was written. In that run the edge bench
-stopped at tt and slow, because a reset that ends a high phase of rx_clk took
+which had not finished when this was written. In the clean-clone run of
+798a5fb the edge bench stopped at tt and slow, because a reset that ends a high phase of rx_clk took
 1.78 us to reach it on the drawn core against the bench's 1 us (design notes,
 Section 6.5), so first_edge is not met on the extracted core yet and the
 sign-off fails on it. On the schematic of the first
