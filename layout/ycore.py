@@ -345,13 +345,19 @@ def floorplan(devices, cells, ports):
             row.pack()
             array.append(row)
 
-    # logic, each block in one place
-    logic = {}
-    for kind in ("nmos", "pmos"):
-        parts = [take(device) for name in LOGIC for device in devices
-                 if owner[device.name] == name and device.kind == kind and device.name not in placed]
-        logic[kind] = Row(kind, parts)
-        logic[kind].pack()
+    # logic, each block's NMOS under its PMOS from a common left edge, so that
+    # a block's inner nets stay local and out of the long tracks
+    logic = {kind: Row(kind, []) for kind in ("nmos", "pmos")}
+    x = 0.0
+    for name in LOGIC:
+        block = {kind: Row(kind, [take(device) for device in devices if owner[device.name] == name
+                                  and device.kind == kind and device.name not in placed])
+                 for kind in logic}
+        for kind, row in block.items():
+            if row.parts:
+                row.pack(x)
+                logic[kind].parts += row.parts
+        x = max(row.extent()[1] for row in block.values() if row.parts) + 2 * GAP
 
     left = sorted(device.name for device in devices if device.name not in placed)
     if left:

@@ -41,6 +41,9 @@ Xring1   o3   o1   gate  vss     gate  vbn  vbp  vdda  vss  ystage
 Xring2   o1   o2   vdda  gate_b  vdda  vbn  vbp  vdda  vss  ystage
 Xring3   o2   o3   gate  vss     vdda  vbn  vbp  vdda  vss  ystage
 
-Xsqclk   o3   rx_clk  pd    vbns vbps vdda  vss  ysquare
+* gate_b holds the clock chain's first node low while the ring is held, so a
+* reset ends a high clock phase at once, not through the iin/2 pull-down and
+* the node's wiring; it is high in power-down and standby as pd would be.
+Xsqclk   o3   rx_clk  gate_b  vbns vbps vdda  vss  ysquare
 
 .ends ycore
