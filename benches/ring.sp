@@ -51,6 +51,12 @@ Rcal   cal_src   cal_en  10k
 
 Xcore  din  iout  cal_en  stby  pd  rx_clk  ddin_b  vdda  0  ycore
 
+* Each op is seeded near the running point, as in the dac deck. The reference
+* also has a state without current; an op at slow on the drawn core fell into
+* it, and the ring then started only after about 400 us.
+.nodeset v(xref.run)={vdd} v(vbnr)=0.2 v(xref.vbp)={vdd - 0.3}
+.nodeset v(xdac.vg)={vdd - 0.25} v(xdac.vs)={vdd} v(xdac.w)=0 v(xdac.winb)={vdd}
+
 * flip-flop and clock-gate inputs in ytrim
 Cclk   rx_clk  0  5f
 XCclk  rx_clk  0  cparasitic  c=2f

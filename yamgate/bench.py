@@ -207,6 +207,10 @@ Xref   vbnr  pd  vdda  0  yref
 Xdac   iout  c0 c1 c2 c3 c4 c5 c6 c7  vbnr  pd  vdda  0  ydac
 Xcore  din  iout  cal_en  stby  pd  rx_clk  ddin_b  vdda  0  ycore
 
+* the op is seeded near the running point, as in the dac deck: the reference
+* also has a state without current, from which it starts only in hundreds of us
+{nodeset(vdd)}
+
 * ytrim's sampler and ring clock gate
 Xsample  sample  sample_b  rx_clk  ddin_b  vdda  vdda  0  sg13g2_dfrbp_1
 Xgate    gclk    rx_clk    0       vdda    0     sg13g2_lgcp_1
@@ -221,6 +225,13 @@ write {raw} v(rx_clk)
 .endc
 .end
 """
+
+
+def nodeset(vdd):
+    """Seeds of the reference and DAC nodes near their running point."""
+    return (f".nodeset v(xref.run)={vdd:g} v(vbnr)=0.2 v(xref.vbp)={vdd - 0.3:g}\n"
+            f".nodeset v(xdac.vg)={vdd - 0.25:g} v(xdac.vs)={vdd:g} v(xdac.w)=0 "
+            f"v(xdac.winb)={vdd:g}")
 
 
 def slowest_period(code):
