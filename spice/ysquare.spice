@@ -13,12 +13,15 @@
 * the output moves only once the outgoing switch drops below its limit, so
 * the edge lags the mid-rail crossing by a few microseconds.
 XMP1L  p1    vbp   vdd   vdd  sg13_lv_pmos  w=0.50u  l=20.0u  ng=1
-XMP1C  p2    hold  p1    vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
-XMP1S  n1    in    p2    vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
+XMP1S  n1    in    p1    vdd  sg13_lv_pmos  w=0.30u  l=0.50u  ng=1
 XMN1S  n1    in    q1    vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 XMN1L  q1    vbn   vss   vss  sg13_lv_nmos  w=0.50u  l=20.0u  ng=1
 
-* hold keeps n1 low whatever the input does, so a floating input draws nothing
+* hold keeps n1 low whatever the input does. In power-down vbp is at the rail,
+* so a floating input draws nothing; while the ring is held (the clock chain's
+* hold), the ring keeps its input high. A PMOS switch on hold in series with
+* the pull-up left a node floating between two off devices whenever the input
+* was high, and the operating point failed at slow.
 XMN1H  n1    hold  vss   vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
