@@ -38,7 +38,9 @@ Xcore  din  iin  cal_en  stby  pd  rx_clk  ddin_b  vdda  0  ycore
 XCclk  rx_clk  0  cparasitic  c=7f
 XCddin ddin_b  0  cparasitic  c=7f
 
-.tran 0.1u {tstart + tbit + 40u} 0 0.5u
+* Steps are capped at 0.1 us, as in the receive runs: at 0.5 us a mismatch
+* sample at tt stopped with "timestep too small" on iin after the data edge
+.tran 0.1u {tstart + tbit + 40u} 0 0.1u
 
 * ------------------------------------------------------------------------------
 * Pull-down delays after the falling data edge

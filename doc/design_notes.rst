@@ -62,6 +62,15 @@ on its metastable mid-rail point or fails, so every transient starts with
 stby asserted, and the macro benches also ramp the supplies from zero, so that
 each block passes through its own start-up as on silicon.
 
+The free-running decks (ring deck, trim search, range) started from an
+unseeded operating point. On the drawn core at slow, code 109's operating
+point failed gmin and source stepping, and the transient operating point put
+the reference in its zero-current state: the ring started only about 400 us
+later and the trim search's run ended before its sixth edge. These decks now
+seed the reference and DAC nodes as the dac deck does; the seeded operating
+point converges by gmin stepping and the ring starts 20 us after standby
+falls, as before.
+
 2. Reference and DAC
 ====================
 
@@ -220,6 +229,20 @@ load: code 255 gave 12.5 kHz at slow, 14% above its limit. The load is now
 16.55 um square, which puts code 255 at slow at 13.4 kHz and code 0 at fast at
 6.95 kHz (range bench, extracted core).
 
+3.10 Floating node in the square-up chain
+------------------------------------------
+
+With the clock chain's hold on gate_b (note 6.5), the match deck's operating
+point failed at slow, and the transient operating point that followed left
+the mirror off, so the stage match came out at 3.5. ysquare's first stage had
+a PMOS switch on hold in series with its pull-up: with hold high and the
+input high, the node between that switch and the input device floated between
+two off devices. A 1 TOhm resistor from that node to the supply, tried as a
+test only, made the operating point converge again (0.92). The switch is gone:
+in power-down vbp is at the rail, so the limit device draws nothing, and while
+the ring is held its o3 keeps the clock chain's input high. The hold NMOS
+still holds the first node low in both cases.
+
 4. Always-on logic
 ==================
 
@@ -279,6 +302,17 @@ parasitic capacitors, and a receive transient at tt on it took about
 168 us. A first CI run with the earlier time-outs stopped the tt macro
 transient at 1800 s. The receive transients now have 70 minutes, the macro
 bench 80 and the edge bench 60.
+
+The first 500 us of the tt macro transient on the extracted core, run alone
+with ``rusage all``, took 317 CPU-seconds in 11,172 time points: a mean step
+of 45 ns against the 0.1 us cap, because the step control shortens the step
+at every data and clock edge, 3.0 Newton iterations a point and 87% of the
+time in device evaluation. The whole 3.8 ms transient therefore costs about
+40 CPU-minutes. With ``reltol=1e-3`` in place of 1e-4 the same run stopped at
+237 us with "timestep too small" on din, the NaN failure above, so the
+tolerance stays. The same run on the schematic ycore without its former
+estimated wire loads stopped the same way at 419 us; the sign-off simulates
+the extracted core, which carries the real wiring.
 
 5.2 rx_clk high while gate is low after a reset
 -----------------------------------------------
@@ -362,14 +396,21 @@ and 1.19 at tt, slow and fast (match deck, extracted).
 6.5 Reset reaches rx_clk late on the drawn core
 -----------------------------------------------
 
-On the extracted core the edge bench stops at tt and slow: where a reset
-arrives in a high phase of rx_clk, rx_clk falls 1.75 to 1.78 us after gate,
+On the extracted core the edge bench stopped at tt and slow: where a reset
+arrived in a high phase of rx_clk, rx_clk fell 1.75 to 1.78 us after gate,
 against the 1 us that the bench allows for the reset to pass the ring stage
 and the clock's square-up chain (0.10 to 0.16 us on the schematic, note 5.2).
-Other resets in the same run end the high phase within 0.13 to 0.23 us. No
-rising edge of rx_clk occurs while gate is low, so the sampler sees no extra
-clock. The cause is the first stage of the clock's square-up chain: its
-pull-down is limited to half the DAC current, and the wiring that the layout
-adds to its output node slows the fall that the reset starts. The fix is not
-built yet. Either that node is kept short in the layout or the first stage's
-limit is raised for this transition, and the bench's allowance stays at 1 us.
+Other resets in the same run ended the high phase within 0.13 to 0.23 us. No
+rising edge of rx_clk occurred while gate was low. The cause was the first
+stage of the clock's square-up chain: its pull-down is limited to half the
+DAC current, and the layout put 23.8 fF on its output node, 5.5 fF of it
+coupled to the next stage's output, which moves the other way.
+
+Drawing each logic block's NMOS under its PMOS from a common edge, so that its
+inner nets stay local, took that node only to 20.6 fF. The chain's hold input
+now comes from gate_b instead of pd: gate_b is high while the ring is held,
+and in power-down and standby as well, so the hold device pulls the first node
+low at once and ends a high clock phase without waiting for the limited
+pull-down. The ring stage still sets o3 high in reset, so the node stays low
+when gate_b falls and the first rising edge of rx_clk comes half a period
+after release as before. The bench's allowance stays at 1 us.
