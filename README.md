@@ -6,7 +6,7 @@ for the always-on wake-up receiver of a sensor-node radio. It recovers a
 An XNOR edge detector resets a three-stage current-starved ring oscillator at
 every data transition, so phase error clears at each edge and the first
 sampling clock rises half a period later, in the centre of the delayed bit. An
-8-bit current-steering DAC with an offset of 112 units sets the starving
+8-bit current-steering DAC with an offset of 130 units sets the starving
 current, and its code is trimmed once against a 32.768 kHz crystal.
 
 ## 1. Block diagram
@@ -81,9 +81,11 @@ between process, supply and temperature (design notes, Section 2.5).
 `make crossed` records the shortest bench of every block at the supply and
 passive crossings in `doc/crossed_corners.rst`.
 
-The drawn core is 262.7 by 193.0 um. Its extracted coupling between o3 and
-rx_clk is 0.10 fF (`layout/coupling.py`), so each rx_clk edge moves o3 by
-about 0.25 mV, far too little to trip a ring stage.
+The drawn core is 262.7 by 191.5 um. o3 and rx_clk run on opposite sides of
+a grounded shield track, and the extraction reports no coupling capacitor
+between them (`layout/coupling.py` prints 0.000 fF and a 0.00 mV kick on o3;
+the layout before the last change had 0.10 fF, 0.23 mV), far too little to
+trip a ring stage that switches near mid-rail.
 
 ![Timing core layout](doc/img/ycore_layout.png)
 
