@@ -173,8 +173,8 @@ def report(results, bounds, commit):
            "locked corners, so they are outside the sign-off. Every binding row whose",
            "figure a bench prints is judged against its limit.", ""]
     failures = 0
-    for number, crossing in enumerate(CROSSINGS, start=1):
-        title = f"{number}. {crossing.about[0].upper()}{crossing.about[1:]}"
+    for index, crossing in enumerate(CROSSINGS, start=1):
+        title = f"{index}. {crossing.about[0].upper()}{crossing.about[1:]}"
         out += [title, "=" * len(title), ""]
         errors = {}
         rows = [("Row", "Figure", "Value", "Limit", "Margin", "Verdict")]

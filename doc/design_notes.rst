@@ -313,6 +313,9 @@ time in device evaluation. The whole 3.8 ms transient therefore costs about
 tolerance stays. The same run on the schematic ycore without its former
 estimated wire loads stopped the same way at 419 us; the sign-off simulates
 the extracted core, which carries the real wiring.
+With ``chgtol=1e-15`` the first 500 us ran through in 292 CPU-seconds
+against 317, a saving of 8% that does not pay for the edges the looser charge
+tolerance stopped on in note 1.4, so the tolerance stays at 1e-16.
 
 5.2 rx_clk high while gate is low after a reset
 -----------------------------------------------
@@ -413,4 +416,10 @@ and in power-down and standby as well, so the hold device pulls the first node
 low at once and ends a high clock phase without waiting for the limited
 pull-down. The ring stage still sets o3 high in reset, so the node stays low
 when gate_b falls and the first rising edge of rx_clk comes half a period
-after release as before. The bench's allowance stays at 1 us.
+after release as before. The bench's allowance stays at 1 us. With this
+change the edge bench passes on the extracted core: the first sampling edge
+lies within 5.5%, 6.0% and 6.6% of a bit at tt, slow and fast, at codes 108,
+159 and 59 (``signoff sim signoff/yamgate.toml edge``, one run a corner). On
+the schematic of the first build it had been within 3.1%; din now takes 8 to
+10 us to reach ddin_b on a rising edge and 16 to 19 us on a falling one,
+against 4.2 and 7.3 us there, with the wiring of the drawn data path.

@@ -41,3 +41,24 @@ def test_margin_to_the_nearer_limit():
     assert crossed.margin_text(11184, 11000, None) == "1.7%"
     assert crossed.margin_text(10500, 11000, None) == "-4.5%"
     assert crossed.margin_text(0, None, 0) == ""
+
+
+def test_report_counts_misses_and_stopped_runs():
+    bounds = crossed.limits()
+    runs = crossed.expected(bounds)
+    results = {}
+    for crossing in crossed.CROSSINGS:
+        for run, figures in runs.items():
+            found = {figure: (low if low is not None else high)
+                     for figure, (_, low, high) in figures.items()}
+            results[(crossing.name, run)] = (found, None)
+    text, failures = crossed.report(results, bounds, "abc1234")
+    assert failures == 0 and "Every judged row was met" in text
+    first = crossed.CROSSINGS[0].name
+    figure, (_, low, high) = next(iter(runs["range"].items()))
+    missed = low * 0.5 if low is not None else high * 2
+    results[(first, "range")] = ({**results[(first, "range")][0], figure: missed}, None)
+    results[(first, "dac")] = ({}, "ngspice stopped")
+    text, failures = crossed.report(results, bounds, "abc1234")
+    assert failures == 1 + len(runs["dac"]) + 1
+    assert "missed" in text and "run failed" in text and "ngspice stopped" in text
