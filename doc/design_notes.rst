@@ -317,6 +317,11 @@ With ``chgtol=1e-15`` the first 500 us ran through in 292 CPU-seconds
 against 317, a saving of 8% that does not pay for the edges the looser charge
 tolerance stopped on in note 1.4, so the tolerance stays at 1e-16.
 
+The clean-clone CI run of commit 340e153, with the nine receive transients on
+the extracted core, took 433 CPU-minutes and 5049 s on 8 cores, which it
+shared for part of the run with other simulations; each macro bench took 61 to
+66 minutes of wall time.
+
 5.2 rx_clk high while gate is low after a reset
 -----------------------------------------------
 
@@ -355,9 +360,24 @@ Stopping the legs in standby would leave about 62 nW, but the square-up chains
 and the delay stage would then need holding (note 3.1) and vbp3 and vbn3 would
 take tens of microseconds to return. Opening ymirror's input would remove the
 DAC output, but vbn would then recharge for about 40 us at slow on every exit.
-Halving the DAC master current would give about 58 nW by the probe's figures,
-but its effect on the release of the gate line has not been simulated. The
-row stays open with 71.4 nW.
+Halving the DAC master current was then simulated, each trial with the
+standby bench at tt and the pdrel deck (``signoff sim``, extracted core):
+
+- master copy and master diode at half their fingers (2 and 26), release
+  branch unchanged: standby 59.6 nW, but pd_release_dac 26.2% at slow
+  (0.54% at tt, 0.70% at fast), because the gate line's tail after the
+  release window decays with half the current;
+- the same with the window capacitor at 10 um square instead of 7: 4.7% at
+  slow;
+- at 13 um square: 0.50% at slow and 0.77% at fast, pd_release_period 0.21%
+  and 0.71%.
+
+The last variant meets standby_power by 0.6%, but it is not taken yet.
+``sizing/size_ydac.py`` at a 10 nA master asks for 28 master fingers and a
+162-finger release diode, not 26 and 153, and 28 fingers would lower every
+code's current by about 7%, more than the 2.3% margin of
+freq_high_slow_high_supply; the 20-sample dac deck, the ring deck and the range
+bench have not been run on it. The row stays open with 71.4 nW.
 
 6. Layout of the timing core
 ============================

@@ -101,9 +101,10 @@ finding with its fix as built.
 | R9  | serious  | pd_release_period missed at slow with       | A release branch of three legs and three    | pdrel bench at every corner              |
 |     |          | 3.17%: vbp came back from the rail through  | PMOS stacks at the leg's density joins vbp  | (pd_release_period)                      |
 |     |          | the iin/4 leg, and the ring started about   | for a window timed by a copy of iin/2       |                                          |
-|     |          | 280 us after pd fell.                       | (design notes, Section 3.7). 0.025%, 0.013% |                                          |
-|     |          |                                             | and 0.007% at tt, slow and fast on the      |                                          |
-|     |          |                                             | schematic.                                  |                                          |
+|     |          | 280 us after pd fell.                       | (design notes, Section 3.7). 0.022%,        |                                          |
+|     |          |                                             | 0.0016% and 0.0097% at tt, slow and fast    |                                          |
+|     |          |                                             | (extracted ycore, clean-clone CI run of     |                                          |
+|     |          |                                             | 340e153).                                   |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | R10 | serious  | While gate was low, ring stage 1 held its   | A series cut device in every ystage, driven | standby bench; stage_match of the ycore  |
 |     |          | output high against its input with twice    | by gate in stage 1 and tied on in the       | configuration; edge and macro rows       |
@@ -115,9 +116,14 @@ finding with its fix as built.
 |     |          |                                             | receive runs keep 0.1 us (design notes,     |                                          |
 |     |          |                                             | Section 5.1).                               |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
-| R12 | minor    | Standby was 96 nW against the 60 nW stretch | Open at 71.4 nW after R10 (design notes,    | standby_power (stretch), pending list    |
-|     |          | row.                                        | Section 5.4). The DAC master current is the |                                          |
-|     |          |                                             | next lever.                                 |                                          |
+| R12 | minor    | Standby was 96 nW against the 60 nW stretch | Open at 71.4 nW after R10. Three trials     | standby_power (stretch), pending list    |
+|     |          | row.                                        | with the DAC master at half current gave    |                                          |
+|     |          |                                             | 59.6 nW; with the window capacitor at 13 um |                                          |
+|     |          |                                             | pd_release_dac holds 0.50% at slow, but the |                                          |
+|     |          |                                             | sizing script asks for 28 master fingers,   |                                          |
+|     |          |                                             | not 26, which would cost the supply         |                                          |
+|     |          |                                             | crossing its margin, so it is not taken     |                                          |
+|     |          |                                             | (design notes, Section 5.4).                |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | R13 | serious  | Start-up had been shown at three corners    | Project row startup_mismatch: 20 fixed-seed | startup_mismatch                         |
 |     |          | only, never under mismatch, and one dac     | samples at slow from the 1 ms ramp, no      |                                          |
@@ -132,9 +138,12 @@ finding with its fix as built.
 |     |          |                                             | limit leaves no room to raise.              |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | R19 | minor    | rx_clk's duty cycle was 39% at tt and 34%   | The starving lines are balanced already;    | ring bench (duty_code109_pct), edge      |
-|     |          | at fast, and din to ddin_b took 4.2 us for  | the first ysquare stage trips below mid-    | bench (delay_din_rise_us,                |
-|     |          | a rising and 7.3 us for a falling din edge. | rail (design notes, Section 3.8). Not built | delay_din_fall_us)                       |
-|     |          |                                             | yet; the benches print the duty cycle and   |                                          |
+|     |          | at fast, and din to ddin_b took 4.2 us for  | the first ysquare stage trips below mid-    | bench (duty_pct, delay_din_rise_us,      |
+|     |          | a rising and 7.3 us for a falling din edge. | rail (design notes, Section 3.8). Not built | delay_din_fall_us); pending item         |
+|     |          |                                             | yet: on the extracted core the duty cycle   | rx_clk_duty                              |
+|     |          |                                             | is 40%, 45% and 35% at tt, slow and fast    |                                          |
+|     |          |                                             | and din to ddin_b takes 9.0 and 16.3 us at  |                                          |
+|     |          |                                             | tt. The benches print the duty cycle and    |                                          |
 |     |          |                                             | both delays.                                |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 
@@ -147,9 +156,11 @@ a reviewer who had no part in it. The table gives the findings and their state.
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | #   | Severity | Failing case                                | Fix or state                                | Covered by                               |
 +=====+==========+=============================================+=============================================+==========================================+
-| R15 | blocking | The sign-off was near 250 CPU-minutes in    | As R11. The README states the CPU time and  | CI wall time and sign-off CPU time in    |
-|     |          | full, over the 120-minute CI limit on two   | what holds it above the 150 CPU-minute      | the README                               |
-|     |          | cores.                                      | budget.                                     |                                          |
+| R15 | blocking | The sign-off was near 250 CPU-minutes in    | As R11. The clean-clone CI run of 340e153   | CI wall time and sign-off CPU time in    |
+|     |          | full, over the 120-minute CI limit on two   | took 433 CPU-minutes and 5049 s on 8 cores; | the README; pending item cpu_budget      |
+|     |          | cores.                                      | the README states both and the nine receive |                                          |
+|     |          |                                             | transients that hold it above the 150 CPU-  |                                          |
+|     |          |                                             | minute budget.                              |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | R16 | serious  | ref_clk floats with vddc cut but drives the | Not built yet: ref_clk meets a gate with    | pending item ref_clk_gate                |
 |     |          | clock inverter of ytrim's lgcp directly: 65 | cal_en first.                               |                                          |

@@ -36,55 +36,58 @@ The blocks are one SPICE file each in `spice/`.
 
 The timing core is drawn (`layout/ycore.py`), DRC clean and LVS matched, and
 every bench of `signoff/yamgate.toml` simulates its extracted netlist; the
-other blocks are schematics. The table below gives each row from single-bench
-runs (`signoff sim signoff/yamgate.toml BENCH --corner C`, or the one named)
-made on 2026-12-20; the source column says
-which netlist of ycore each used, and the margin is the distance to the limit
-in percent of the limit. The whole-macro rows (macro_typical, macro_corners,
-first_edge, rx_power) on the extracted core come only from the whole CI run,
-which had not finished when this was written. In the clean-clone run of
-798a5fb the edge bench stopped at tt and slow, because a reset that ends a high phase of rx_clk took
-1.78 us to reach it on the drawn core against the bench's 1 us (design notes,
-Section 6.5), so first_edge is not met on the extracted core yet and the
-sign-off fails on it. On the schematic of the first
-build (clean-clone CI run of 5144d2a) they gave 0 bit errors at every corner
-and both rate offsets, a first sampling edge within 3.1% of a bit and 112.7 nW
-at tt. The model rows have no model yet and are listed in `signoff/pending`,
-like every other open item.
+other blocks are schematics. The table below comes from a clean-clone CI run
+of commit 340e153 (`env HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-21),
+which ended in SIGNOFF OPEN for `signoff/yamgate.toml` and SIGNOFF PASS for
+`signoff/ycore.toml`; the commits after it change only the crossed-corner
+script, its record, the documents and the pending list. The source column says which netlist of
+ycore each row used ("extracted ycore" with the other blocks as schematics),
+and the margin is the distance to the limit in percent of the limit, at the
+worst corner. The model, calibration-logic and flow rows have nothing built
+yet and are listed in `signoff/pending`, like every other open item.
 
 | Row | Limit | tt | slow | fast | Worst margin | Source |
 |---|---|---|---|---|---|---|
-| trimmed code (smallest code at or above 10 kHz) | | 109 | 160 | 59 | | extracted, trim search of the macro bench, clean-clone run of 798a5fb |
-| frequency error before trim (code 109) and after | | +0.31%, +0.31% | -17.8%, +0.14% | +26.4%, +0.09% | | as above |
-| freq_low: free-running frequency at code 0 | 9 kHz max | | 4.41 kHz | 6.95 kHz | 22.7% | extracted, range bench at 16.55 um |
-| freq_high: free-running frequency at code 255 | 11 kHz min | | 13.38 kHz | 20.47 kHz | 21.7% | extracted, range bench at 16.55 um |
-| freq_step: largest step between adjacent codes | 1% | 0.78% | 0.78% | 0.74% | 21.7% | extracted, ring deck at 17.15 um |
-| freq_monotonic: steps that do not rise | 0 | 0 | 0 | 0 | | extracted, ring deck at 17.15 um |
-| dac_monotonic: non-monotonic codes | 0 | 0 | | | | schematic (ydac), dac deck, tt |
-| pd_release_dac: DAC current 200 us after pd falls | 2% | 0.008% | 0.029% | 0.009% | 98% | schematic, pdrel deck, 112 offset units |
-| pd_release_period: first ring period after 200 us | 2% | 0.025% | 0.013% | 0.007% | 98% | schematic, pdrel deck, 112 offset units |
-| startup: reference current 200 us after a 1 ms ramp | 2% | | 0.00005% | | 99% | schematic (yref), startup deck |
-| startup_mismatch: as startup, 20 samples at slow | 2% | | 0.00018% | | 99% | schematic (yref), startup deck |
-| stage_match: 3 delay-stage delays over a ring-stage delay | 0.82 to 1.06 | 0.93 | 0.94 | 1.00 | 5.7% | extracted, match deck (`signoff/ycore.toml`) at 17.15 um |
-| stage_match_mismatch: as stage_match, 10 samples at tt | 0.70 to 1.25 | 0.84 to 1.00 | | | 20% | schematic, match deck |
-| standby_power (stretch) | 60 nW | 71.4 nW | | | missed | extracted, standby deck |
-| freq_high_slow_high_supply: code 255, slow silicon at 1.32 V | 11 kHz min | | 11.25 kHz | | 2.3% | extracted, range bench at 16.55 um |
-| freq_low_fast_low_supply: code 0, fast silicon at 1.08 V | 9 kHz max | | | 8.54 kHz | 5.1% | extracted, range bench at 16.55 um |
+| macro_typical: bit errors, data 0.5% off rate either way | 0 | 0, 0 | | | | extracted ycore, macro bench |
+| macro_corners: as macro_typical at every corner | 0 | 0, 0 | 0, 0 | 0, 0 | | extracted ycore, macro bench |
+| trimmed code (smallest code at or above 10 kHz) | | 108 | 159 | 59 | | extracted ycore, trim search of the macro bench |
+| frequency error at code 109 (before trim) and at the trimmed code | | +0.53%, +0.10% | -17.6%, +0.02% | +26.7%, +0.33% | | as above |
+| first_edge: first sampling edge from the delayed bit's centre | 10% of a bit | 5.53% | 6.03% | 6.59% | 34.1% | extracted ycore, edge bench |
+| freq_low: free-running frequency at code 0 | 9 kHz max | 5.40 kHz | 4.42 kHz | 6.97 kHz | 22.5% | extracted ycore, ring deck |
+| freq_high: free-running frequency at code 255 | 11 kHz min | 16.39 kHz | 13.42 kHz | 20.52 kHz | 22.0% | extracted ycore, ring deck |
+| freq_step: largest step between adjacent codes | 1% | 0.78% | 0.79% | 0.74% | 21.4% | extracted ycore, ring deck |
+| freq_monotonic: steps that do not rise | 0 | 0 | 0 | 0 | | extracted ycore, ring deck |
+| dac_monotonic: non-monotonic codes, 20 mismatch samples | 0 | 0 | | | | schematic (ydac), dac deck |
+| pd_release_dac: DAC current 200 us after pd falls | 2% | 0.024% | 0.22% | 0.13% | 88.8% | extracted ycore, pdrel deck |
+| pd_release_period: first ring period after 200 us | 2% | 0.022% | 0.0016% | 0.0097% | 98.9% | extracted ycore, pdrel deck |
+| startup: reference current 200 us after a 1 us and a 1 ms ramp | 2% | 0.00007% | 0.0011% | 0.00009% | 99.9% | schematic (yref), startup deck |
+| startup_mismatch: as startup, 1 ms ramp, 20 samples at slow | 2% | | 0.0002% | | 99.9% | schematic (yref), startup deck |
+| rx_power: receiving power, ycal not yet in the netlist | 300 nW | 171.2 nW | | | 42.9% | extracted ycore, macro bench |
+| pd_current: analog current in power-down, 70 C | 5 nA | 1.24 nA | | | 75.2% | extracted ycore, pdcur deck |
+| standby_power (stretch) | 60 nW | 71.4 nW | | | missed by 19% | extracted ycore, standby deck |
+| freq_high_slow_high_supply: code 255, slow silicon at 1.32 V | 11 kHz min | | 11.27 kHz | | 2.5% | extracted ycore, range bench |
+| freq_low_fast_low_supply: code 0, fast silicon at 1.08 V | 9 kHz max | | | 8.56 kHz | 4.9% | extracted ycore, range bench |
+| stage_match: 3 delay-stage delays over a ring-stage delay | 0.82 to 1.06 | 0.927 | 0.951 | 0.968 | 8.7% | extracted ycore, match deck (`signoff/ycore.toml`) |
+| stage_match_mismatch: as stage_match, 10 samples at tt | 0.70 to 1.25 | 0.871 to 1.011 | | | 19.1% | extracted ycore, match deck |
 
-The ring load was reduced from 17.15 to 16.55 um after the ring deck runs, so
-the ring deck's frequencies are not quoted; the step and monotonicity figures
-are ratios and move by well under a tenth of their margin. The last two rows
-are the project's own, at supply crossings that the specification's ranges
-allow beside the locked corners. Their margins are thin because a 130-unit
-offset, which freq_step needs, leaves the DAC a span of only 2.96 to share
-between process, supply and temperature (design notes, Section 2.5).
-`make crossed` records the shortest bench of every block at the supply and
-passive crossings in `doc/crossed_corners.rst`.
+The edge bench also prints the duty cycle of rx_clk, 40.3%, 44.6% and 35.4%
+at tt, slow and fast, and the delay from din to ddin_b, 9.0, 9.6 and 7.9 us
+for a rising and 16.3, 15.8 and 18.6 us for a falling din edge. Four rows
+keep less than the 20% margin aimed at. freq_high_slow_high_supply and
+freq_low_fast_low_supply are the project's own rows, at supply crossings that
+the specification's ranges allow beside the locked corners; their margins are thin because a 130-unit offset, which
+freq_step needs, leaves the DAC a span of only 2.96 to share between process,
+supply and temperature (design notes, Section 2.5). stage_match's limit comes
+from the design's own tolerance (a project row, like stage_match_mismatch),
+and at fast the match sits 8.7% below its upper end. `make crossed` ran the shortest bench of every block at the supply
+and passive crossings on commit bd032f4 (`doc/crossed_corners.rst`): every
+judged row was met, the thinnest being code 255 at slow silicon and 1.32 V
+(11.27 kHz, 2.5%) and code 0 at fast silicon and 1.08 V (8.56 kHz, 4.9%).
 
 The drawn core is 262.7 by 191.5 um. o3 and rx_clk run on opposite sides of
 a grounded shield track, and the extraction reports no coupling capacitor
 between them (`layout/coupling.py` prints 0.000 fF and a 0.00 mV kick on o3;
-the layout before the last change had 0.10 fF, 0.23 mV), far too little to
+an earlier drawing of the core had 0.10 fF and 0.23 mV), far too little to
 trip a ring stage that switches near mid-rail.
 
 ![Timing core layout](doc/img/ycore_layout.png)
@@ -113,27 +116,25 @@ the whole sign-off:
 gdstk, and matplotlib for the plot script), rebuilds the gm/ID tables
 (`make build`) and the GDS (`make layout`), and runs `make test`.
 
-The sign-off now simulates the extracted timing core, and a receive transient
-on it costs about 36 CPU-minutes at tt, judged from the first 168 us of one
-(about 15 to 20 minutes on the schematic). Counted from the single-bench runs,
-the whole sign-off with its planted faults is about 450 CPU-minutes (macro
-about 265, edge 85, ring 45, the rest under 100), three times the budget of
-150, and the six macro runs set a wall time near 60 to 80 minutes on 8 cores.
-That is an estimate: a clean-clone run of commit 798a5fb
-(`env HOME=$(mktemp -d) CI=true bash .ci/run`) was started on 2026-12-20 on
-8 cores shared with other simulations, and its macro transients were still
-running when this was written. An earlier clean-clone run, with the 30-minute
-time-outs of the schematic, stopped the tt macro transient at 1800 s. The
+The sign-off simulates the extracted timing core, and a receive transient on
+it costs about 40 CPU-minutes at tt (design notes, Section 5.1). The
+clean-clone CI run of commit 340e153 took 5049 s of wall time and 433
+CPU-minutes (user and system time of the run, from `time`) on 8 cores, which
+it shared for part of the run with `make crossed` on three cores and five
+single-bench runs. That is about three times the budget of 150 CPU-minutes.
+The nine receive transients (six macro runs and three edge runs) hold it
+above: each macro bench took 61 to 66 minutes of wall time there, the edge
+bench 32 to 38, the ring deck 13 to 27 and everything else under 10. The
 receive transients have 70 minutes each, the macro bench 80, edge 60, and the
-ring and release decks 45. On a 2-core machine the sign-off would take longer than
-CI's limit of 120 minutes.
+ring and release decks 45. On a 2-core machine the sign-off would take longer
+than CI's limit of 120 minutes.
 
 Other targets: `make tables` rebuilds the gm/ID and stage-delay tables (about
 ten minutes), `make sizes` prints the first-cut sizes from them, `make unit`
 runs the unit tests alone, `make layout` draws the timing core into
 `build/gds/ycore.gds`, and `make crossed` runs the shortest bench of each block
-at the crossed corners and writes `doc/crossed_corners.rst` (about 25 minutes
-on four cores, outside CI). While designing, one bench runs at one corner with
+at the crossed corners and writes `doc/crossed_corners.rst` (about 30 minutes
+on three cores, outside CI). While designing, one bench runs at one corner with
 `signoff sim signoff/yamgate.toml ring --corner tt`.
 
 ## 4. Pins
