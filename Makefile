@@ -6,12 +6,19 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: signoff test unit build tables sizes crossed layout
+.PHONY: setup signoff test unit build tables sizes crossed layout
+
+# ------------------------------------------------------------------------------
+# Set-up: the Python packages the project imports (make, patch, ngspice,
+# KLayout, the kit and signoff come with the machine, see the README)
+# ------------------------------------------------------------------------------
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib gdstk
 
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: layout
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -21,7 +28,7 @@ signoff: layout
 
 test: unit signoff
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # ------------------------------------------------------------------------------

@@ -97,9 +97,10 @@ The layout picture is made by `doc/plot_layout.py` from the GDS that
 
 ## 3. Set-up and use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout
-(for the kit's PCells), gdstk from PyPI and the `signoff` command on the
-path. Only a run that ends in SIGNOFF PASS is signed
+The project needs make, patch, ngspice 45, the IHP SG13G2 kit under
+`$PDK_ROOT`, KLayout (for the kit's PCells) and the `signoff` command on the
+path; each command below first installs the Python packages it imports
+(numpy, pytest, matplotlib, gdstk) from PyPI through `make setup`. Only a run that ends in SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
 
 The main job, the sign-off of every configuration in `signoff/` after the
@@ -107,8 +108,7 @@ timing core's GDS is built from `layout/ycore.py`:
 
     make signoff
 
-The tests, which install nothing by themselves and run the unit tests and then
-the whole sign-off:
+The tests, the unit tests and then the whole sign-off:
 
     make test
 
