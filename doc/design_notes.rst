@@ -320,7 +320,8 @@ tolerance stopped on in note 1.4, so the tolerance stays at 1e-16.
 The clean-clone CI run of commit 340e153, with the nine receive transients on
 the extracted core, took 433 CPU-minutes and 5049 s on 8 cores, which it
 shared for part of the run with other simulations; each macro bench took 61 to
-66 minutes of wall time.
+66 minutes of wall time. The run of d5f4448, with the same circuits on an
+otherwise idle machine, took 427 CPU-minutes and 3551 s.
 
 5.2 rx_clk high while gate is low after a reset
 -----------------------------------------------

@@ -156,8 +156,8 @@ a reviewer who had no part in it. The table gives the findings and their state.
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | #   | Severity | Failing case                                | Fix or state                                | Covered by                               |
 +=====+==========+=============================================+=============================================+==========================================+
-| R15 | blocking | The sign-off was near 250 CPU-minutes in    | As R11. The clean-clone CI run of 340e153   | CI wall time and sign-off CPU time in    |
-|     |          | full, over the 120-minute CI limit on two   | took 433 CPU-minutes and 5049 s on 8 cores; | the README; pending item cpu_budget      |
+| R15 | blocking | The sign-off was near 250 CPU-minutes in    | As R11. The clean-clone CI run of d5f4448   | CI wall time and sign-off CPU time in    |
+|     |          | full, over the 120-minute CI limit on two   | took 427 CPU-minutes and 3551 s on 8 cores; | the README; pending item cpu_budget      |
 |     |          | cores.                                      | the README states both and the nine receive |                                          |
 |     |          |                                             | transients that hold it above the 150 CPU-  |                                          |
 |     |          |                                             | minute budget.                              |                                          |

@@ -117,14 +117,15 @@ gdstk, and matplotlib for the plot script), rebuilds the gm/ID tables
 (`make build`) and the GDS (`make layout`), and runs `make test`.
 
 The sign-off simulates the extracted timing core, and a receive transient on
-it costs about 40 CPU-minutes at tt (design notes, Section 5.1). The
-clean-clone CI run of commit 340e153 took 5049 s of wall time and 433
-CPU-minutes (user and system time of the run, from `time`) on 8 cores, which
-it shared for part of the run with `make crossed` on three cores and five
-single-bench runs. That is about three times the budget of 150 CPU-minutes.
-The nine receive transients (six macro runs and three edge runs) hold it
-above: each macro bench took 61 to 66 minutes of wall time there, the edge
-bench 32 to 38, the ring deck 13 to 27 and everything else under 10. The
+it costs about 40 CPU-minutes at tt (design notes, Section 5.1). A clean-clone
+CI run of commit d5f4448 on an otherwise idle 8-core machine took 3551 s of
+wall time and 427 CPU-minutes (user and system time of the run, from `time`),
+with the same figures as the table above; the run of 340e153, which shared
+the machine with other simulations for part of its time, took 5049 s and 433
+CPU-minutes. That is nearly three times the budget of 150 CPU-minutes. The
+nine receive transients (six macro runs and three edge runs) hold it above:
+in the run of 340e153 each macro bench took 61 to 66 minutes of wall time, the
+edge bench 32 to 38, the ring deck 13 to 27 and everything else under 10. The
 receive transients have 70 minutes each, the macro bench 80, edge 60, and the
 ring and release decks 45. On a 2-core machine the sign-off would take longer
 than CI's limit of 120 minutes.
