@@ -347,7 +347,11 @@ releases the ring. Both see a sharp edge, and the figure is 0.91 to 0.96 over
 the corners on the schematic and 0.93 to 1.00 extracted. One mismatch sample
 of the first version stopped with "timestep too small" on iin, fed by an ideal
 current source with 10 fF on the node. With the 70 fF that the DAC array's
-drains put there, the sample ran.
+drains put there, the sample ran. On the drawn core, after the changes of
+notes 3.10 and 6.5, sample 2 and then sample 7 at tt stopped the same way at
+the 0.5 us step cap, about 9 us after the data edge; at a 0.1 us cap, as in
+the receive runs, sample 7 gave 0.909 and the nominal run 0.9265 against
+0.9264 at 0.5 us, so the match deck now caps its steps at 0.1 us.
 
 5.4 Standby power
 -----------------
@@ -370,8 +374,8 @@ standby bench at tt and the pdrel deck (``signoff sim``, extracted core):
   release window decays with half the current;
 - the same with the window capacitor at 10 um square instead of 7: 4.7% at
   slow;
-- at 13 um square: 0.50% at slow and 0.77% at fast, pd_release_period 0.21%
-  and 0.71%.
+- at 13 um square: 0.50% at slow, 1.21% at tt and 0.77% at fast,
+  pd_release_period 0.21%, 0.38% and 0.71%.
 
 The last variant meets standby_power by 0.6%, but it is not taken yet.
 ``sizing/size_ydac.py`` at a 10 nA master asks for 28 master fingers and a
@@ -444,3 +448,10 @@ lies within 5.5%, 6.0% and 6.6% of a bit at tt, slow and fast, at codes 108,
 the schematic of the first build it had been within 3.1%; din now takes 8 to
 10 us to reach ddin_b on a rising edge and 16 to 19 us on a falling one,
 against 4.2 and 7.3 us there, with the wiring of the drawn data path.
+Read from the waveforms of the CI run of e406551: where a reset meets a high
+clock phase, rx_clk now falls 3 to 6 ns after gate, no rising edge of rx_clk
+occurs while gate is low, and rx_clk rises 67 to 87 mV above the supply for a
+few nanoseconds just before it falls. That kick comes through the output
+stage's gate-drain capacitance as the hold device pulls the first node down
+and the second node rises sharply; rx_clk is already high, so the sampler sees
+no edge from it.

@@ -120,7 +120,8 @@ The sign-off simulates the extracted timing core, and a receive transient on
 it costs about 40 CPU-minutes at tt (design notes, Section 5.1). A clean-clone
 CI run of commit d5f4448 on an otherwise idle 8-core machine took 3551 s of
 wall time and 427 CPU-minutes (user and system time of the run, from `time`),
-with the same figures as the table above; the run of 340e153, which shared
+with the same figures as the table above, and the run of e406551 took 3973 s
+and 463 CPU-minutes with the same figures again; the run of 340e153, which shared
 the machine with other simulations for part of its time, took 5049 s and 433
 CPU-minutes. That is nearly three times the budget of 150 CPU-minutes. The
 nine receive transients (six macro runs and three edge runs) hold it above:
