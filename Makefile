@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup signoff test unit build tables sizes crossed layout
+.PHONY: setup signoff test unit build tables sizes crossed drift layout
 
 # ------------------------------------------------------------------------------
 # Set-up: the Python packages the project imports (make, patch, ngspice,
@@ -57,3 +57,10 @@ layout:
 crossed: layout
 	signoff extract signoff/ycore.toml ycore
 	$(PYTHON) -m benches.crossed
+
+# ------------------------------------------------------------------------------
+# Drift with supply and temperature, outside the sign-off
+# ------------------------------------------------------------------------------
+drift: layout
+	signoff extract signoff/ycore.toml ycore
+	$(PYTHON) -m benches.drift
