@@ -90,15 +90,47 @@ def plot_first_edge(runs):
 # Power-down release
 # ------------------------------------------------------------------------------
 
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_value(text, params):
+    """A number with a SPICE scale letter, or a {braced} sum of such numbers and
+    parameters, as the release deck writes its stop time."""
+    total = 0.0
+    for term in text.strip("{}").split("+"):
+        term = term.strip()
+        if term in params:
+            total += params[term]
+            continue
+        match = re.fullmatch(r"([0-9.eE+-]+)([fpnumk]?)", term)
+        if not match:
+            raise ValueError(f"cannot read {text!r}")
+        total += float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    return total
+
+
 def release_waveforms(corner):
-    """The release deck at a corner, its DAC current and rx_clk written out."""
+    """The release deck at a corner, its DAC current and rx_clk written out.
+
+    The deck's .tran line becomes a tran command in a control block, because
+    ngspice in batch mode would run a dot analysis a second time after it.
+    """
     work = sim.ROOT / "build" / "plots" / f"pdrel_{corner}"
     raw = work / "pdrel.raw"
     lines = (sim.ROOT / "benches" / "pdrel.sp").read_text().splitlines()
+    params = {}
+    for line in lines:
+        match = re.match(r"\.param\s+(\w+)=(\S+)$", line)
+        if match and not match.group(2).startswith("{"):
+            params[match.group(1)] = spice_value(match.group(2), params)
+    analysis = next(line for line in lines if line.startswith(".tran"))
+    step, stop, _, cap = re.match(r"\.tran\s+(\S+)\s+(\{[^}]*\}|\S+)\s+(\S+)\s+(\S+)",
+                                  analysis).groups()
     header, _ = sim.corner_header(corner)
-    body = "\n".join(line for line in lines[1:] if line.strip() != ".end")
-    deck = (f"{lines[0]}\n{header}{crossed.netlist()}{body}\n"
-            f".control\nrun\nwrite {raw} i(vout) v(rx_clk)\n.endc\n.end\n")
+    body = "\n".join(line for line in lines[1:] if line.strip() != ".end" and line != analysis)
+    deck = (f"{lines[0]}\n{header}{crossed.netlist()}{body}\n.control\n"
+            f"tran {step} {spice_value(stop, params):.6g} 0 {cap}\n"
+            f"write {raw} i(vout) v(rx_clk)\n.endc\n.end\n")
     sim.run(deck, work, name="pdrel", timeout=3600)
     return sim.read_raw(raw)
 
@@ -110,11 +142,13 @@ def plot_release(runs):
     for corner in CORNERS:
         data = waveforms[corner]
         time = data["time"] * 1e6
-        current = -data["i(vout)"] * 1e9
-        axes[0].plot(time, current, linewidth=0.8, label=corner)
+        current = data["i(vout)"]
+        settled = np.median(current[data["time"] > 1.5e-3])
+        axes[0].plot(time, 100 * current / settled, linewidth=0.8, label=corner)
         axes[1].plot(time, data["v(rx_clk)"], linewidth=0.5, label=corner)
     axes[0].axvline(300, color="0.6", linewidth=0.6, linestyle="--")
-    axes[0].set_ylabel("DAC current (nA)", fontsize=8)
+    axes[0].set_ylabel("DAC current\n(% of settled)", fontsize=8)
+    axes[0].set_ylim(0, 150)
     axes[0].legend(fontsize=8)
     axes[1].set_ylabel("rx_clk (V)", fontsize=8)
     axes[1].set_xlabel("time (us); pd falls at 100 us, dashed: 200 us after release")

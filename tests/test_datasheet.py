@@ -96,3 +96,14 @@ def test_characteristics_reports_a_miss_and_a_missing_file(tmp_path, monkeypatch
     assert table[1][4] == "12" and table[1][5] == "missed by 20.0%"
     with pytest.raises(FileNotFoundError):
         make_datasheet.read_values(tmp_path / "absent.csv")
+
+
+def test_release_stop_time_is_read_with_its_scale():
+    spec = importlib.util.spec_from_file_location("plot_datasheet",
+                                                  sim.ROOT / "doc" / "plot_datasheet.py")
+    plots = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plots)
+    assert plots.spice_value("{tpd + 2.3m}", {"tpd": 100e-6}) == pytest.approx(2.4e-3)
+    assert plots.spice_value("0.1u", {}) == pytest.approx(1e-7)
+    with pytest.raises(ValueError):
+        plots.spice_value("{tstart + 2.3m}", {"tpd": 100e-6})
