@@ -19,15 +19,14 @@ module ycal (
   localparam logic [11:0] ANSWER_LIMIT = 12'd255;   // ref_clk periods, about 7.8 ms
   localparam logic [5:0]  SILENCE_MAX  = 6'd63;     // ring cycles without a heartbeat
 
-  typedef enum logic [2:0] {
-    START,
-    OPEN,
-    CLOSE,
-    FINAL,
-    LOAD,
-    DONE,
-    TIMEOUT
-  } state_t;
+  // search states
+  localparam logic [2:0] START   = 3'd0;
+  localparam logic [2:0] OPEN    = 3'd1;
+  localparam logic [2:0] CLOSE   = 3'd2;
+  localparam logic [2:0] FINAL   = 3'd3;
+  localparam logic [2:0] LOAD    = 3'd4;
+  localparam logic [2:0] DONE    = 3'd5;
+  localparam logic [2:0] TIMEOUT = 3'd6;
 
   // ===========================================================================
   // Reference domain
@@ -58,7 +57,7 @@ module ycal (
   // ---------------------------------------------------------------------------
   // Search
   // ---------------------------------------------------------------------------
-  state_t      state;
+  logic [2:0]  state;
   logic [11:0] ticks;
   logic [7:0]  result;
   logic [7:0]  bit_mask;

@@ -1,0 +1,176 @@
+// =============================================================================
+// reset_tb.sv  Known logic outputs after reset
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module reset_tb;
+
+  // ---------------------------------------------------------------------------
+  // Constants
+  // ---------------------------------------------------------------------------
+  localparam real    RESET_NS   = 10e3;
+  localparam real    SAMPLE_NS  = 10e3;
+  localparam integer SAMPLES    = 50;
+  localparam integer OUTPUTS    = 30;
+
+  // ---------------------------------------------------------------------------
+  // Stimulus
+  // ---------------------------------------------------------------------------
+  // Every input is unknown until the first nanosecond, as at power-up, and
+  // ref_clk then floats, as it may while cal_en is low.
+  reg       din       = 1'bx;
+  reg       stby      = 1'bx;
+  reg       pd        = 1'bx;
+  reg       rst_n     = 1'bx;
+  reg       cal_en    = 1'bx;
+  reg       trim_load = 1'bx;
+  reg [7:0] trim_in   = 8'bx;
+  reg       ref_clk   = 1'bx;
+
+  // ---------------------------------------------------------------------------
+  // Design
+  // ---------------------------------------------------------------------------
+  wire [7:0] trim_out;
+  wire [7:0] c;
+  wire [7:0] cal_code;
+  wire       cal_load;
+  wire       cal_done;
+  wire       cal_timeout;
+  wire       rx_clk;
+  wire       ddin_b;
+  wire       rx_data;
+  wire       model_rx_data;
+  wire       cal_ref_clk;
+  wire       cal_ring_clk;
+
+  ycal u_cal (
+    .cal_en      (cal_en),
+    .ref_clk     (cal_ref_clk),
+    .ring_clk    (cal_ring_clk),
+    .cal_code    (cal_code),
+    .cal_load    (cal_load),
+    .cal_done    (cal_done),
+    .cal_timeout (cal_timeout)
+  );
+
+  ytrim u_trim (
+    .rx_clk       (rx_clk),
+    .ddin_b       (ddin_b),
+    .rx_data      (rx_data),
+    .trim_in0     (trim_in[0]),
+    .trim_in1     (trim_in[1]),
+    .trim_in2     (trim_in[2]),
+    .trim_in3     (trim_in[3]),
+    .trim_in4     (trim_in[4]),
+    .trim_in5     (trim_in[5]),
+    .trim_in6     (trim_in[6]),
+    .trim_in7     (trim_in[7]),
+    .trim_load    (trim_load),
+    .rst_n        (rst_n),
+    .trim_out0    (trim_out[0]),
+    .trim_out1    (trim_out[1]),
+    .trim_out2    (trim_out[2]),
+    .trim_out3    (trim_out[3]),
+    .trim_out4    (trim_out[4]),
+    .trim_out5    (trim_out[5]),
+    .trim_out6    (trim_out[6]),
+    .trim_out7    (trim_out[7]),
+    .cal_en       (cal_en),
+    .ref_clk      (ref_clk),
+    .c0           (c[0]),
+    .c1           (c[1]),
+    .c2           (c[2]),
+    .c3           (c[3]),
+    .c4           (c[4]),
+    .c5           (c[5]),
+    .c6           (c[6]),
+    .c7           (c[7]),
+    .cal_code0    (cal_code[0]),
+    .cal_code1    (cal_code[1]),
+    .cal_code2    (cal_code[2]),
+    .cal_code3    (cal_code[3]),
+    .cal_code4    (cal_code[4]),
+    .cal_code5    (cal_code[5]),
+    .cal_code6    (cal_code[6]),
+    .cal_code7    (cal_code[7]),
+    .cal_load     (cal_load),
+    .cal_ref_clk  (cal_ref_clk),
+    .cal_ring_clk (cal_ring_clk)
+  );
+
+  yamgate_model u_model (
+    .din     (din),
+    .code    (c),
+    .cal_en  (cal_en),
+    .stby    (stby),
+    .pd      (pd),
+    .rx_clk  (rx_clk),
+    .ddin_b  (ddin_b),
+    .rx_data (model_rx_data)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Output bits
+  // ---------------------------------------------------------------------------
+  wire [OUTPUTS-1:0] outputs = {cal_code, cal_load, cal_done, cal_timeout, trim_out, c,
+                                rx_data, cal_ref_clk, cal_ring_clk};
+
+  function automatic string bit_name(input integer index);
+    if (index >= 22)      bit_name = $sformatf("cal_code[%0d]", index - 22);
+    else if (index == 21) bit_name = "cal_load";
+    else if (index == 20) bit_name = "cal_done";
+    else if (index == 19) bit_name = "cal_timeout";
+    else if (index >= 11) bit_name = $sformatf("trim_out[%0d]", index - 11);
+    else if (index >= 3)  bit_name = $sformatf("c[%0d]", index - 3);
+    else if (index == 2)  bit_name = "rx_data";
+    else if (index == 1)  bit_name = "cal_ref_clk";
+    else                  bit_name = "cal_ring_clk";
+  endfunction
+
+  reg [OUTPUTS-1:0] unknown = '0;
+
+  task automatic sample();
+    integer index;
+    for (index = 0; index < OUTPUTS; index = index + 1)
+      if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1 && !unknown[index]) begin
+        unknown[index] = 1'b1;
+        $display("UNKNOWN  %0s = %b at %0.1f us", bit_name(index), outputs[index], $realtime * 1e-3);
+      end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Sequence
+  // ---------------------------------------------------------------------------
+  integer step;
+  integer total;
+
+  initial begin
+    #1;
+    din       = 1'b0;
+    stby      = 1'b0;
+    pd        = 1'b0;
+    rst_n     = 1'b0;
+    cal_en    = 1'b0;
+    trim_load = 1'b0;
+    trim_in   = 8'd0;
+    ref_clk   = 1'bz;
+
+    // in reset, then after rst_n rises with the ring running
+    #(RESET_NS);
+    sample();
+    rst_n = 1'b1;
+    for (step = 0; step < SAMPLES; step = step + 1) begin
+      #(SAMPLE_NS);
+      sample();
+    end
+
+    $display("trim_out %0d, c %0d, rx_data %b after reset", trim_out, c, rx_data);
+    total = 0;
+    for (step = 0; step < OUTPUTS; step = step + 1)
+      total = total + unknown[step];
+    $display("unknown_outputs = %0d", total);
+    $finish;
+  end
+
+endmodule
