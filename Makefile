@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup signoff test unit build tables sizes crossed layout
+.PHONY: setup signoff test unit build tables sizes crossed layout logic flow
 
 # ------------------------------------------------------------------------------
 # Set-up: the Python packages the project imports (make, patch, ngspice,
@@ -57,3 +57,13 @@ layout:
 crossed: layout
 	signoff extract signoff/ycore.toml ycore
 	$(PYTHON) -m benches.crossed
+
+# ------------------------------------------------------------------------------
+# Calibration logic
+# ------------------------------------------------------------------------------
+logic:
+	$(PYTHON) -m benches.cal_tb
+	$(PYTHON) -m benches.reset_tb
+
+flow:
+	$(PYTHON) -m flow.ycal

@@ -13,13 +13,11 @@ export SDC_FILE           = $(YCAL_ROOT)/flow/ycal.sdc
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-# The flow repairs against both corners at once. Hold margin keeps the
-# repaired paths clear of the 25 ps by which the flow and STA disagree.
+# The stock flow repairs one corner unless both are listed.
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
 
 # ------------------------------------------------------------------------------
 # Floorplan

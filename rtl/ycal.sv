@@ -17,6 +17,8 @@ module ycal (
   // ---------------------------------------------------------------------------
   localparam logic [10:0] TARGET       = 11'd1250;  // ring cycles in 4096 ref_clk periods
   localparam logic [11:0] ANSWER_LIMIT = 12'd255;   // ref_clk periods, about 7.8 ms
+  // The heartbeat can hold still for 31 ref_clk periods across a counter
+  // clear, which is about 24 cycles of a 25 kHz ring.
   localparam logic [5:0]  SILENCE_MAX  = 6'd63;     // ring cycles without a heartbeat
 
   // search states
@@ -28,12 +30,8 @@ module ycal (
   localparam logic [2:0] DONE    = 3'd5;
   localparam logic [2:0] TIMEOUT = 3'd6;
 
-  // ===========================================================================
-  // Reference domain
-  // ===========================================================================
-
   // ---------------------------------------------------------------------------
-  // Reset release
+  // Reference reset release
   // ---------------------------------------------------------------------------
   logic [1:0] ref_reset_sync;
   logic       ref_rst_n;
@@ -158,12 +156,8 @@ module ycal (
       endcase
     end
 
-  // ===========================================================================
-  // Ring domain
-  // ===========================================================================
-
   // ---------------------------------------------------------------------------
-  // Reset release
+  // Ring reset release
   // ---------------------------------------------------------------------------
   logic [1:0] ring_reset_sync;
   logic       ring_rst_n;
