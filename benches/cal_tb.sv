@@ -70,7 +70,7 @@ module cal_tb;
   wire       core_done;
   wire       core_timeout;
 
-  // vddc domain: ycal sees and drives unknowns while its supply is cut
+  // ycal sees and drives unknowns while vddc is cut
   wire       vddc_cal_en   = vddc_on ? cal_en       : 1'bx;
   wire       vddc_ref_clk  = vddc_on ? cal_ref_clk  : 1'bx;
   wire       vddc_ring_clk = vddc_on ? cal_ring_clk : 1'bx;

@@ -15,8 +15,8 @@ CELL_MODELS = [sim.KIT / "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
 MODEL = ROOT / "model" / "yamgate_model.sv"
 FITS = ROOT / "model" / "fit"
 
-# Icarus skips the kit's conditional timing paths with this note; the cells
-# are simulated without delays anyway.
+# Icarus notes every conditional timing path of the kit's cells that it
+# skips. The cells run without delays, so the notes are left out of the log.
 IGNORED = re.compile(r"sorry: ifnone with an edge-sensitive path is not supported")
 FATAL = re.compile(r"^\s*(FATAL|ERROR)\b|\$fatal", re.IGNORECASE)
 
