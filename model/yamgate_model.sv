@@ -1,0 +1,210 @@
+// =============================================================================
+// yamgate_model.sv  Real-number model of the gated-oscillator CDR
+// =============================================================================
+
+`timescale 1ns / 1ps
+
+module yamgate_model (
+  input  wire       din,
+  input  wire [7:0] code,
+  input  wire       cal_en,
+  input  wire       stby,
+  input  wire       pd,
+  output reg        rx_clk,
+  output wire       ddin_b,
+  output reg        rx_data
+);
+
+  // ---------------------------------------------------------------------------
+  // Fitted parameters
+  // ---------------------------------------------------------------------------
+  // ln(f / 1 Hz) = ring_log[0] + ring_log[1] u + ring_log[2] u^2, u = ln(I / 1 nA).
+  // Edge times were taken at edge_bias_a and scale with the ring period.
+  real dac_a [0:255];
+  real ring_log [0:2];
+  real square_s;
+  real delay_rise_s;
+  real delay_fall_s;
+  real reset_s;
+  real release_periods;
+  real edge_bias_a;
+  bit  loaded = 1'b0;
+
+  // ---------------------------------------------------------------------------
+  // Parameter file
+  // ---------------------------------------------------------------------------
+  string  path;
+  string  line;
+  integer handle;
+  integer fields;
+  integer index;
+  integer dac_seen;
+  integer scalar_seen;
+  reg [8*32-1:0] key;
+  real first;
+  real second;
+  real third;
+
+  task automatic garbled(input string reason);
+    $fatal(1, "yamgate_model: %s: %s", path, reason);
+  endtask
+
+  task automatic take(input integer mask, input integer count, input integer wanted);
+    if (count != wanted)
+      garbled($sformatf("line '%0s' has %0d fields, %0d expected", line, count, wanted));
+    if (scalar_seen & mask)
+      garbled($sformatf("key '%0s' appears twice", key));
+    scalar_seen = scalar_seen | mask;
+  endtask
+
+  initial begin
+    if (!$value$plusargs("model=%s", path))
+      $fatal(1, "yamgate_model: no +model=PATH given");
+    handle = $fopen(path, "r");
+    if (handle == 0)
+      $fatal(1, "yamgate_model: cannot open %s", path);
+
+    for (index = 0; index < 256; index = index + 1)
+      dac_a[index] = -1.0;
+    dac_seen = 0;
+    scalar_seen = 0;
+
+    while ($fgets(line, handle) != 0) begin
+      key = "";
+      fields = $sscanf(line, "%s %g %g %g", key, first, second, third);
+      if (fields <= 0 || line.substr(0, 0) == "#")
+        continue;
+      case (key)
+        "corner":          take(1, fields, 1);
+        "ring_log_hz": begin
+          take(2, fields, 4);
+          ring_log[0] = first;
+          ring_log[1] = second;
+          ring_log[2] = third;
+        end
+        "square_s":        begin take(4,   fields, 2); square_s        = first; end
+        "delay_rise_s":    begin take(8,   fields, 2); delay_rise_s    = first; end
+        "delay_fall_s":    begin take(16,  fields, 2); delay_fall_s    = first; end
+        "reset_s":         begin take(32,  fields, 2); reset_s         = first; end
+        "release_periods": begin take(64,  fields, 2); release_periods = first; end
+        "edge_bias_a":     begin take(128, fields, 2); edge_bias_a     = first; end
+        "dac_a": begin
+          if (fields != 3)
+            garbled($sformatf("line '%0s' is not 'dac_a CODE AMPS'", line));
+          index = $rtoi(first);
+          if (first != index || index < 0 || index > 255)
+            garbled($sformatf("code %g is not 0 to 255", first));
+          if (dac_a[index] >= 0.0)
+            garbled($sformatf("code %0d appears twice", index));
+          if (!(second > 0.0 && second < 1e-3))
+            garbled($sformatf("current %g at code %0d", second, index));
+          dac_a[index] = second;
+          dac_seen = dac_seen + 1;
+        end
+        default: garbled($sformatf("unknown key in line '%0s'", line));
+      endcase
+    end
+    $fclose(handle);
+
+    // completeness and sanity
+    if (scalar_seen != 255)
+      garbled($sformatf("keys missing (mask %b)", scalar_seen));
+    if (dac_seen != 256)
+      garbled($sformatf("%0d DAC codes, 256 expected", dac_seen));
+    if (!(square_s > 0.0 && delay_rise_s > square_s && delay_fall_s > square_s))
+      garbled("edge delays are not positive and ordered");
+    if (!(reset_s > 0.0 && edge_bias_a > 0.0))
+      garbled("reset time or edge bias not positive");
+    if (!(release_periods > 0.0 && release_periods < 1.0))
+      garbled("release is not within one period");
+    if (!(ring_hz(dac_a[0]) > 100.0 && ring_hz(dac_a[255]) < 1e6))
+      garbled("ring law gives no plausible frequency");
+    loaded = 1'b1;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Ring law
+  // ---------------------------------------------------------------------------
+  function automatic real ring_hz(input real current);
+    real u;
+    u = $ln(current / 1e-9);
+    ring_hz = $exp(ring_log[0] + ring_log[1] * u + ring_log[2] * u * u);
+  endfunction
+
+  function automatic real period_ns();
+    period_ns = 1e9 / ring_hz(dac_a[code]);
+  endfunction
+
+  // an edge time taken at edge_bias_a, at the present code
+  function automatic real scaled_ns(input real seconds);
+    scaled_ns = seconds * 1e9 * ring_hz(edge_bias_a) / ring_hz(dac_a[code]);
+  endfunction
+
+  // ---------------------------------------------------------------------------
+  // Data path
+  // ---------------------------------------------------------------------------
+  // Transport delays, so a pulse shorter than the delay still passes.
+  reg  din_b_core;
+  reg  ddin_b_core;
+  wire din_b;
+  wire gate;
+
+  initial begin
+    wait (loaded);
+    din_b_core  = ~din;
+    ddin_b_core = ~din;
+  end
+
+  always @(din) begin
+    wait (loaded);
+    din_b_core  <= #(scaled_ns(square_s)) ~din;
+    ddin_b_core <= #(scaled_ns(din ? delay_rise_s : delay_fall_s)) ~din;
+  end
+
+  // the square-up chains hold their outputs low in power-down
+  assign din_b  = pd ? 1'b0 : din_b_core;
+  assign ddin_b = pd ? 1'b0 : ddin_b_core;
+  assign gate   = !pd && !stby && (cal_en || (din_b ~^ ddin_b));
+
+  // ---------------------------------------------------------------------------
+  // Gated ring
+  // ---------------------------------------------------------------------------
+  initial rx_clk = 1'b0;
+
+  always begin : oscillator
+    wait (loaded && gate === 1'b1);
+    fork : running
+      begin
+        #(release_periods * period_ns());
+        forever begin
+          if ($isunknown(code)) begin
+            rx_clk = 1'bx;
+            @(code);
+          end else begin
+            rx_clk = ~rx_clk;
+            #(period_ns() / 2.0);
+          end
+        end
+      end
+      begin
+        wait (gate !== 1'b1);
+        disable running;
+      end
+    join
+
+    // a reset ends a high phase through the clock square-up chain
+    if (rx_clk !== 1'b0) begin
+      #(scaled_ns(reset_s));
+      rx_clk = 1'b0;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Sampler
+  // ---------------------------------------------------------------------------
+  initial rx_data = 1'b0;
+
+  always @(posedge rx_clk)
+    rx_data <= ~ddin_b;
+
+endmodule
