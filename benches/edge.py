@@ -4,7 +4,7 @@
 
 import sys
 
-from yamgate import bench, measure, sim
+from yamgate import bench, measure, model, sim
 
 RESET_GRACE_S = 1e-6
 
@@ -17,8 +17,14 @@ def main():
     setup.workdir.mkdir(parents=True, exist_ok=True)
     log = lambda text: print(text, file=sys.stderr)
 
-    code, before, after = bench.trim_search(setup, log)
+    # code from the model's calibration at this corner
+    fit, _, code = model.calibrate(setup, f"python3 -m benches.edge at corner {setup.corner}", log)
     print(f"code = {code}")
+    print(f"model_pretrim_error_pct = {bench.error_pct(fit.frequency(bench.RESET_CODE)):.3f}")
+    print(f"model_posttrim_error_pct = {bench.error_pct(fit.frequency(code)):.3f}")
+    before = bench.ring_frequency(setup, bench.RESET_CODE, log)
+    after = bench.ring_frequency(setup, code, log) if code != bench.RESET_CODE else before
+    print(f"pretrim_error_pct = {bench.error_pct(before):.3f}")
     print(f"posttrim_error_pct = {bench.error_pct(after):.3f}")
 
     bit_time = 1.0 / bench.TARGET_HZ

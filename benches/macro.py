@@ -5,7 +5,7 @@
 import os
 import sys
 
-from yamgate import bench, measure, sim
+from yamgate import bench, measure, model, sim
 
 
 def main():
@@ -14,9 +14,13 @@ def main():
     rate_ppm = float(os.environ.get("SIGNOFF_RATE_PPM", sys.argv[1] if len(sys.argv) > 1 else 0))
     log = lambda text: print(text, file=sys.stderr)
 
-    # trim
-    code, before, after = bench.trim_search(setup, log)
+    # code from the model's calibration at this corner
+    fit, _, code = model.calibrate(setup, f"python3 -m benches.macro at corner {setup.corner}", log)
     print(f"code = {code}")
+    print(f"model_pretrim_error_pct = {bench.error_pct(fit.frequency(bench.RESET_CODE)):.3f}")
+    print(f"model_posttrim_error_pct = {bench.error_pct(fit.frequency(code)):.3f}")
+    before = bench.ring_frequency(setup, bench.RESET_CODE, log)
+    after = bench.ring_frequency(setup, code, log) if code != bench.RESET_CODE else before
     print(f"pretrim_error_pct = {bench.error_pct(before):.3f}")
     print(f"posttrim_error_pct = {bench.error_pct(after):.3f}")
 

@@ -179,11 +179,12 @@ module yamgate_model (
         forever begin
           if ($isunknown(code)) begin
             rx_clk = 1'bx;
-            @(code);
-          end else begin
-            rx_clk = ~rx_clk;
+            while ($isunknown(code)) @(code);
+            rx_clk = 1'b0;
             #(period_ns() / 2.0);
           end
+          rx_clk = ~rx_clk;
+          #(period_ns() / 2.0);
         end
       end
       begin

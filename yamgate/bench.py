@@ -1,8 +1,7 @@
 # ==============================================================================
-# bench.py  Whole-macro transients and the transistor-level trim search
+# bench.py  Whole-macro transients and free-running frequency
 # ==============================================================================
 
-import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,7 +30,6 @@ RELEASE_S = 20e-6
 MAX_STEP_S = 0.1e-6
 START_S = 120e-6
 SAMPLE_SETTLE_S = 2e-6
-SEARCH_RUNS = 12
 
 # a receive transient on the extracted core takes 30 to 40 CPU-minutes
 RECEIVE_TIMEOUT_S = 4200
@@ -170,7 +168,7 @@ write {raw} {' '.join(saves)}
 
 
 # ------------------------------------------------------------------------------
-# Free-running frequency and trim search
+# Free-running frequency
 # ------------------------------------------------------------------------------
 
 def ring_deck(setup, code, stop, raw):
@@ -267,38 +265,6 @@ def ring_frequency(setup, code, log=print):
     frequency = measure.frequency(edges, RING_PERIODS)
     log(f"# code {code}: {frequency:.2f} Hz")
     return frequency
-
-
-def trim_search(setup, log=print):
-    """Smallest code whose free-running frequency is at least the target.
-
-    Frequency goes nearly as (offset + code), so one run at the reset code
-    gives the first guess; neighbours are then run until the boundary is
-    found. Returns the code and the frequencies at the reset code and at the
-    code.
-    """
-    measured = {RESET_CODE: ring_frequency(setup, RESET_CODE, log)}
-    guess = math.ceil((OFFSET_UNITS + RESET_CODE) * TARGET_HZ / measured[RESET_CODE]
-                      - OFFSET_UNITS)
-    code = min(max(guess, 0), 255)
-    for _ in range(SEARCH_RUNS):
-        if code not in measured:
-            measured[code] = ring_frequency(setup, code, log)
-        if measured[code] >= TARGET_HZ:
-            if code == 0:
-                break
-            if code - 1 not in measured:
-                measured[code - 1] = ring_frequency(setup, code - 1, log)
-            if measured[code - 1] < TARGET_HZ:
-                break
-            code -= 1
-        else:
-            if code == 255:
-                break
-            code += 1
-    else:
-        raise RuntimeError(f"trim search did not end in {SEARCH_RUNS} runs")
-    return code, measured[RESET_CODE], measured[code]
 
 
 def error_pct(frequency):

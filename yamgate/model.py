@@ -3,15 +3,17 @@
 # ==============================================================================
 
 import math
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from yamgate import measure
+from yamgate import bench, measure, sim
 
 CODES = 256
 NANOAMP = 1e-9
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32, 64, 128)
 EDGE_KEYS = ("square_s", "delay_rise_s", "delay_fall_s", "reset_s",
              "release_periods", "edge_bias_a")
 
@@ -159,3 +161,405 @@ def read_fit(path):
               dac_a=[dac[code] for code in range(CODES)],
               **{key: values[key] for key in EDGE_KEYS})
     return fit.check()
+
+
+# ------------------------------------------------------------------------------
+# Edge measures of the core
+# ------------------------------------------------------------------------------
+
+def dac_currents(log):
+    """DAC currents at DAC_CODES, in order, from the lines the op loop echoes."""
+    currents = []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields[:2] == ["dac_current_a", "="]:
+            try:
+                currents.append(float(fields[2]))
+            except (IndexError, ValueError) as exc:
+                raise FitError(f"cannot read '{line}'") from exc
+    if len(currents) != len(DAC_CODES):
+        raise FitError(f"{len(currents)} DAC currents in the log, {len(DAC_CODES)} expected")
+    return currents
+
+
+def superpose(currents):
+    """All 256 DAC currents from the offset alone and each bit alone.
+
+    Every bit must add current, else the DAC is not monotonic and the table
+    would hide it.
+    """
+    if len(currents) != len(DAC_CODES):
+        raise FitError(f"{len(currents)} DAC currents, {len(DAC_CODES)} expected")
+    offset = currents[0]
+    if not offset > 0:
+        raise FitError("DAC current at code 0 is not positive")
+    weights = [current - offset for current in currents[1:]]
+    for bit, weight in enumerate(weights):
+        if not weight > 0:
+            raise FitError(f"DAC bit {bit} adds no current")
+    return [offset + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+            for code in range(CODES)]
+
+
+def square_delay(din_edges, gate_falls):
+    """Median delay from a din edge to the gate fall that follows it."""
+    delays = measure.edge_delays(din_edges, gate_falls, din_edges)
+    if delays.size == 0:
+        raise measure.MeasurementError("no din edge pulled gate low")
+    return float(np.median(delays))
+
+
+def release_delay(ddin_edges, clock_rises, din_edges):
+    """Median delay from a ddin_b edge to the first rising rx_clk edge after it."""
+    delays = measure.edge_delays(ddin_edges, clock_rises, din_edges)
+    if delays.size == 0:
+        raise measure.MeasurementError("no rx_clk edge followed a ddin_b edge")
+    return float(np.median(delays))
+
+
+def reset_delay(gate_falls, clock_rises, clock_falls):
+    """Median delay from a gate fall that catches rx_clk high to its fall."""
+    gate_falls = measure.edge_times(gate_falls, "gate falls")
+    clock_rises = measure.edge_times(clock_rises, "rx_clk rises")
+    clock_falls = measure.edge_times(clock_falls, "rx_clk falls")
+    delays = []
+    for fall in gate_falls:
+        rises = clock_rises[clock_rises < fall]
+        falls = clock_falls[clock_falls < fall]
+        high = rises.size and (falls.size == 0 or rises[-1] > falls[-1])
+        later = clock_falls[clock_falls > fall]
+        if high and later.size:
+            delays.append(later[0] - fall)
+    if not delays:
+        raise measure.MeasurementError("no gate fall caught rx_clk high")
+    return float(np.median(delays))
+
+
+# ------------------------------------------------------------------------------
+# Characterisation decks
+# ------------------------------------------------------------------------------
+
+FIT_CODES = (0, 128, 255)
+FREE_STEP_S = 0.5e-6
+EDGE_STEP_S = 0.1e-6
+FREE_PERIODS = 3
+DELAY_PERIODS = 0.06
+HIGH_PHASE = 0.75
+LOADS = """* ytrim's sampler and ring clock gate
+Xsample  sample  sample_b  rx_clk  ddin_b  vdda  vdda  0  sg13g2_dfrbp_1
+Xgate    gclk    rx_clk    0       vdda    0     sg13g2_lgcp_1"""
+
+
+def controls(stby, din="0"):
+    """Core inputs through their source resistances, pd and cal_en low."""
+    return f"""Vdin   din_src   0  {din}
+Rdin   din_src   din  {bench.SOURCE_OHM:g}
+Vstby  stby_src  0  {stby}
+Rstby  stby_src  stby  {bench.LOGIC_OHM:g}
+Vpd    pd_src    0  0
+Rpd    pd_src    pd  {bench.LOGIC_OHM:g}
+Vcal   cal_src   0  0
+Rcal   cal_src   cal_en  {bench.LOGIC_OHM:g}"""
+
+
+def dac_deck(setup):
+    """Reference, DAC and core in standby, one op at code 0 and at each bit
+    alone, ammeter in iout."""
+    vdd = setup.vdd
+    codes = "\n".join(f"Vc{bit}  c{bit}_src  0  0\nRc{bit}  c{bit}_src  c{bit}  {bench.LOGIC_OHM:g}"
+                      for bit in range(8))
+    alters = "\n".join(
+        f"  let level = vhigh * (floor(code / {2 ** bit}) - 2 * floor(code / {2 ** (bit + 1)}))\n"
+        f"  alter vc{bit} dc = $&level" for bit in range(8))
+    return f"""DAC current into the core's mirror, offset and single bits
+{setup.header}
+{setup.netlist}
+
+Vvdda  vdda  0  {vdd}
+
+* code bits
+{codes}
+
+* ring held in standby
+{controls(vdd)}
+
+Xref   vbnr  pd  vdda  0  yref
+Xdac   iout  c0 c1 c2 c3 c4 c5 c6 c7  vbnr  pd  vdda  0  ydac
+Vout   iout  iin  0
+Xcore  din  iin  cal_en  stby  pd  rx_clk  ddin_b  vdda  0  ycore
+
+{bench.nodeset(vdd)}
+
+{LOADS}
+
+.control
+let vhigh = {vdd:g}
+foreach value {' '.join(str(code) for code in DAC_CODES)}
+  let code = $value
+{alters}
+  op
+  let sample = i(vout)
+  echo dac_current_a = $&sample
+  destroy
+end
+quit
+.endc
+.end
+"""
+
+
+def core_deck(setup, current, din_points, stop, raw, saves, step, last_rise=None, title=""):
+    """ycore alone on a bench current source, standby until RELEASE_S."""
+    vdd = setup.vdd
+    hold = bench.pwl([(0, vdd), (bench.RELEASE_S, vdd), (bench.RELEASE_S + bench.LOGIC_EDGE_S, 0)])
+    stop_line = ""
+    if last_rise is not None:
+        stop_line = (f".option autostop\n"
+                     f".meas tran ring_edge_last when v(rx_clk)={vdd / 2:g} rise={last_rise}")
+    return f"""{title}
+{setup.header}
+{setup.netlist}
+
+Vvdda  vdda  0  {vdd}
+Ibias  vdda  iin  {current:.9g}
+
+* standby until the bias lines have settled
+{controls(hold, bench.pwl(din_points))}
+
+Xcore  din  iin  cal_en  stby  pd  rx_clk  ddin_b  vdda  0  ycore
+
+{LOADS}
+
+{stop_line}
+
+.control
+save {' '.join(saves)}
+tran 20n {stop:.9g} 0 {step:g}
+write {raw} {' '.join(saves)}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Characterisation runs
+# ------------------------------------------------------------------------------
+
+def measure_dac(setup):
+    """DAC current at every code.
+
+    An op of reference, DAC and core takes about 3.5 s at tt because the core
+    sends it through gmin stepping, so 256 of them would cost 15 minutes a
+    corner. The table is built from nine ops instead. It agreed within 0.04%
+    with a transient that stepped through all 256 codes.
+    """
+    _, log = sim.run(dac_deck(setup), setup.workdir, name="model_dac")
+    return superpose(dac_currents(log))
+
+
+def free_edges(time, clock, vdd):
+    edges = measure.crossings(time, clock, vdd / 2, "rise", "rx_clk")
+    return edges[edges > bench.RELEASE_S][bench.SETTLE_EDGES:]
+
+
+def measure_free(setup, current, longest_period, name):
+    """Free-running frequency of ycore alone at one bias current."""
+    raw = setup.workdir / f"{name}.raw"
+    last = bench.SETTLE_EDGES + FREE_PERIODS + 1
+    stop = bench.RELEASE_S + (last + 0.5) * longest_period
+    deck = core_deck(setup, current, [(0.0, 0.0)], stop, raw, ["v(rx_clk)"], FREE_STEP_S,
+                     last_rise=last, title=f"ycore free-running at {current * 1e9:.3f} nA")
+    sim.run(deck, setup.workdir, name=name)
+    data = sim.read_raw(raw)
+    edges = free_edges(data["time"], data["v(rx_clk)"], setup.vdd)
+    measure.settled_periods(edges, FREE_PERIODS, 2e-3)
+    return measure.frequency(edges, FREE_PERIODS)
+
+
+def edge_plan(period):
+    """din levels and edge times. The ring free-runs first, then each edge
+    lands in the middle of the first high phase after the last release, so
+    every edge shows a reset of a high rx_clk."""
+    delay = DELAY_PERIODS * period
+    levels = [0, 1, 0, 1, 0]
+    starts = [0.0, bench.RELEASE_S + (bench.SETTLE_EDGES + FREE_PERIODS + HIGH_PHASE) * period]
+    for _ in levels[2:]:
+        starts.append(starts[-1] + delay + HIGH_PHASE * period)
+    stop = starts[-1] + delay + 1.2 * period
+    return levels, starts, stop
+
+
+def measure_edges(setup, current, period_guess):
+    """Free-running frequency and edge times of ycore at one bias current."""
+    raw = setup.workdir / "model_edge.raw"
+    levels, starts, stop = edge_plan(period_guess)
+    saves = ["v(din)", "v(rx_clk)", "v(ddin_b)", "v(xcore.gate)"]
+    deck = core_deck(setup, current, bench.data_points(levels, starts, setup.vdd), stop, raw,
+                     saves, EDGE_STEP_S, title=f"ycore edges at {current * 1e9:.3f} nA")
+    sim.run(deck, setup.workdir, name="model_edge")
+    data = sim.read_raw(raw)
+    return edge_figures(data, setup.vdd, starts[1])
+
+
+def edge_figures(data, vdd, first_edge):
+    """Edge times, and the free-running frequency before the first din edge."""
+    time = data["time"]
+    half = vdd / 2
+    rises = measure.crossings(time, data["v(rx_clk)"], half, "rise", "rx_clk")
+    falls = measure.crossings(time, data["v(rx_clk)"], half, "fall", "rx_clk")
+    free = rises[(rises > bench.RELEASE_S) & (rises < first_edge)][bench.SETTLE_EDGES:]
+    measure.settled_periods(free, FREE_PERIODS, 2e-3)
+    frequency = measure.frequency(free, FREE_PERIODS)
+
+    din = np.concatenate([measure.crossings(time, data["v(din)"], half, edge, "din")
+                          for edge in ("rise", "fall")])
+    gate_falls = measure.crossings(time, data["v(xcore.gate)"], half, "fall", "gate")
+    ddin = np.concatenate([measure.crossings(time, data["v(ddin_b)"], half, edge, "ddin_b")
+                           for edge in ("rise", "fall")])
+    delays = bench.din_delays(time, data["v(din)"], time, data["v(ddin_b)"], vdd)
+    return {
+        "frequency": frequency,
+        "square_s": square_delay(din, gate_falls),
+        "delay_rise_s": delays["rise"],
+        "delay_fall_s": delays["fall"],
+        "reset_s": reset_delay(gate_falls, rises, falls),
+        "release_s": release_delay(ddin, rises, din),
+    }
+
+
+def characterise(setup, log=print):
+    """DAC table, ring law and edge times at the setup's corner: four runs."""
+    setup.workdir.mkdir(parents=True, exist_ok=True)
+    dac = measure_dac(setup)
+    low, middle, high = (dac[code] for code in FIT_CODES)
+    log(f"# dac: {low * 1e9:.3f}, {middle * 1e9:.3f}, {high * 1e9:.3f} nA "
+        f"at codes {FIT_CODES}")
+
+    slowest = bench.slowest_period(FIT_CODES[0]), bench.slowest_period(FIT_CODES[-1])
+    low_hz = measure_free(setup, low, slowest[0], "model_free_low")
+    high_hz = measure_free(setup, high, slowest[1], "model_free_high")
+    power = math.log(high_hz / low_hz) / math.log(high / low)
+    guess_hz = low_hz * (middle / low) ** power
+    edges = measure_edges(setup, middle, 1.0 / guess_hz)
+    log(f"# ring: {low_hz:.2f}, {edges['frequency']:.2f}, {high_hz:.2f} Hz")
+
+    coefficients = fit_ring([low, middle, high], [low_hz, edges["frequency"], high_hz])
+    release = edges.pop("release_s") * edges.pop("frequency")
+    return Fit(corner=setup.corner, ring_log=coefficients, release_periods=release,
+               edge_bias_a=middle, dac_a=dac, **edges).check()
+
+
+# ------------------------------------------------------------------------------
+# Icarus runs
+# ------------------------------------------------------------------------------
+
+MODEL_SOURCE = sim.ROOT / "model" / "yamgate_model.sv"
+SEARCH_BENCH = sim.ROOT / "model" / "search_tb.sv"
+PACKET_BENCH = sim.ROOT / "model" / "packet_tb.sv"
+YCAL_SOURCE = sim.ROOT / "rtl" / "ycal.sv"
+ICARUS_TIMEOUT_S = 600
+
+
+def icarus(sources, workdir, name, plusargs):
+    """Compile and run one Icarus bench; its printed lines come back."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    for source in sources:
+        if not Path(source).is_file():
+            raise sim.SimulationError(f"{source}: not found")
+    binary = workdir / f"{name}.vvp"
+    steps = (["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources],
+             ["vvp", "-n", str(binary)] + list(plusargs))
+    output = ""
+    for command in steps:
+        try:
+            result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
+                                    timeout=ICARUS_TIMEOUT_S)
+        except (OSError, subprocess.TimeoutExpired) as exc:
+            raise sim.SimulationError(f"{command[0]}: {exc}") from exc
+        output = result.stdout + result.stderr
+        (workdir / f"{name}.{command[0]}.log").write_text(output)
+        bad = [line for line in output.splitlines()
+               if line.startswith(("FATAL", "ERROR")) or ": error:" in line]
+        if result.returncode != 0 or bad:
+            detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
+            raise sim.SimulationError(f"{name}: {command[0]}: {detail}")
+    return output
+
+
+def search(fit_path, workdir, ycal=YCAL_SOURCE):
+    """ycal's search against the model: the final code and the model's
+    free-running frequency there, as the bench measured it."""
+    output = icarus([ycal, MODEL_SOURCE, SEARCH_BENCH], workdir, "model_search",
+                    [f"+model={fit_path}"])
+    found = sim.figures(output)
+    if "search_code" not in found or "model_hz" not in found:
+        raise sim.SimulationError("model_search: no search_code or model_hz printed")
+    code = found["search_code"]
+    if code != int(code) or not 0 <= code <= 255:
+        raise sim.SimulationError(f"model_search: code {code} is not 0 to 255")
+    return int(code), found["model_hz"]
+
+
+def samples_of(output):
+    """(time in s, bit) pairs from the packet bench's sample lines."""
+    samples = []
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "sample":
+            continue
+        if len(fields) != 3 or fields[2] not in ("0", "1", "x", "z"):
+            raise measure.MeasurementError(f"cannot read '{line}'")
+        value = int(fields[2]) if fields[2] in ("0", "1") else None
+        samples.append((float(fields[1]) * 1e-9, value))
+    if not samples:
+        raise measure.MeasurementError("the packet bench printed no samples")
+    return samples
+
+
+def packet(run, lead=(1, 0, 1, 0, 1, 0), tail=(1, 0, 1, 1, 0, 0, 1, 0, 1)):
+    """A packet holding a run of ones and then a run of zeros, each exactly run long."""
+    if lead[-1] != 0 or tail[0] != 1:
+        raise ValueError("lead must end in 0 and tail start with 1")
+    return list(lead) + [1] * run + [0] * run + list(tail)
+
+
+def receive_samples(fit_path, code, bits, workdir, rate_ppm=0.0, name="model_packet"):
+    """The sampler's (time, bit) pairs for a pattern sent through the model."""
+    bit_time = 1.0 / (bench.TARGET_HZ * (1.0 + rate_ppm * 1e-6))
+    output = icarus([MODEL_SOURCE, PACKET_BENCH], workdir, name,
+                    [f"+model={fit_path}", f"+code={code}", f"+bit_ns={bit_time * 1e9:.6f}",
+                     "+bits=" + "".join(str(bit) for bit in bits)])
+    return samples_of(output)
+
+
+def data_delay(fit, code):
+    """Mean din to ddin_b delay of the two polarities at a code."""
+    return 0.5 * (fit.scaled(fit.delay_rise_s, code) + fit.scaled(fit.delay_fall_s, code))
+
+
+def receive(fit_path, fit, code, bits, workdir, rate_ppm=0.0, name="model_packet"):
+    """Bit errors of a pattern sent through the model at a code."""
+    bit_time = 1.0 / (bench.TARGET_HZ * (1.0 + rate_ppm * 1e-6))
+    samples = receive_samples(fit_path, code, bits, workdir, rate_ppm, name)
+    starts = [bench.START_S + index * bit_time for index in range(len(bits))]
+    return measure.bit_errors(samples, starts, bit_time, bits, data_delay(fit, code))
+
+
+# ------------------------------------------------------------------------------
+# Calibration at a corner
+# ------------------------------------------------------------------------------
+
+def calibrate(setup, generator, log=print):
+    """Characterise the corner, write its parameter file and run ycal's
+    search against the model. Returns the fit, its file and the code."""
+    fit = characterise(setup, log)
+    path = setup.workdir / "model_fit.txt"
+    write_fit(fit, path, generator)
+    code, model_hz = search(path, setup.workdir)
+    expected = fit.frequency(code)
+    if abs(model_hz / expected - 1) > 1e-4:
+        raise sim.SimulationError(f"model runs at {model_hz:.3f} Hz at code {code}, "
+                                  f"its law gives {expected:.3f} Hz")
+    log(f"# search ends at code {code}, model {model_hz:.2f} Hz")
+    return fit, path, code
