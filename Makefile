@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup signoff test unit build tables sizes crossed layout
+.PHONY: setup signoff test unit build tables sizes crossed layout model-fit run-length
 
 # ------------------------------------------------------------------------------
 # Set-up: the Python packages the project imports (make, patch, ngspice,
@@ -57,3 +57,13 @@ layout:
 crossed: layout
 	signoff extract signoff/ycore.toml ycore
 	$(PYTHON) -m benches.crossed
+
+# ------------------------------------------------------------------------------
+# Model parameters and run-length record, outside the sign-off
+# ------------------------------------------------------------------------------
+model-fit: layout
+	signoff extract signoff/ycore.toml ycore
+	$(PYTHON) -m benches.model_fit -j 2
+
+run-length:
+	$(PYTHON) -m benches.run_length

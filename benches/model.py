@@ -14,7 +14,8 @@ def agreement_codes(code):
     them a code the fit was made at."""
     used = set(model.FIT_CODES) | set(model.DAC_CODES)
     chosen = [bench.RESET_CODE]
-    for candidate in (code, code + 1, code - 1, code + 2, code - 2):
+    for step in range(16):
+        candidate = code + (step + 1) // 2 * (1 if step % 2 else -1)
         if 0 <= candidate <= 255 and candidate not in used and candidate not in chosen:
             chosen.append(candidate)
             break

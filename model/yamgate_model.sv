@@ -70,6 +70,8 @@ module yamgate_model (
     scalar_seen = 0;
 
     while ($fgets(line, handle) != 0) begin
+      if (line.len() > 0 && line.substr(line.len() - 1, line.len() - 1) == "\n")
+        line = line.substr(0, line.len() - 2);
       key = "";
       fields = $sscanf(line, "%s %g %g %g", key, first, second, third);
       if (fields <= 0 || line.substr(0, 0) == "#")

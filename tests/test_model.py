@@ -224,3 +224,13 @@ def test_model_frequency_follows_its_law(tmp_path):
                           [f"+model={path}", "+code=200", "+bit_ns=100000", "+bits=0"])
     edges = np.array([time for time, _ in model.samples_of(output)])
     assert 1.0 / np.median(np.diff(edges)) == pytest.approx(fit.frequency(200), rel=1e-6)
+
+
+def test_agreement_codes_avoid_the_fit_and_each_other():
+    from benches.model import agreement_codes
+    for code in (0, 1, 64, 109, 114, 128, 200, 255):
+        chosen = agreement_codes(code)
+        assert len(chosen) == 3 and len(set(chosen)) == 3
+        assert chosen[0] == 109
+        assert not set(chosen) & (set(model.FIT_CODES) | set(model.DAC_CODES))
+        assert abs(chosen[1] - code) <= 8
