@@ -3,6 +3,7 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+JOBS    ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
@@ -63,7 +64,7 @@ crossed: layout
 # ------------------------------------------------------------------------------
 model-fit: layout
 	signoff extract signoff/ycore.toml ycore
-	$(PYTHON) -m benches.model_fit -j 2
+	$(PYTHON) -m benches.model_fit -j $(JOBS)
 
 run-length:
 	$(PYTHON) -m benches.run_length

@@ -18,14 +18,10 @@ def main():
     log = lambda text: print(text, file=sys.stderr)
 
     # code from the model's calibration at this corner
-    fit, _, code = model.calibrate(setup, f"python3 -m benches.edge at corner {setup.corner}", log)
+    code, errors = model.trim(setup, f"python3 -m benches.edge at corner {setup.corner}", log)
     print(f"code = {code}")
-    print(f"model_pretrim_error_pct = {bench.error_pct(fit.frequency(bench.RESET_CODE)):.3f}")
-    print(f"model_posttrim_error_pct = {bench.error_pct(fit.frequency(code)):.3f}")
-    before = bench.ring_frequency(setup, bench.RESET_CODE, log)
-    after = bench.ring_frequency(setup, code, log) if code != bench.RESET_CODE else before
-    print(f"pretrim_error_pct = {bench.error_pct(before):.3f}")
-    print(f"posttrim_error_pct = {bench.error_pct(after):.3f}")
+    for name, value in errors.items():
+        print(f"{name} = {value:.3f}")
 
     bit_time = 1.0 / bench.TARGET_HZ
     starts = [0.0] + [bench.START_S + index * bit_time for index in range(len(LEVELS) - 1)]

@@ -240,7 +240,11 @@ def reset_delay(gate_falls, clock_rises, clock_falls):
 # ------------------------------------------------------------------------------
 
 FIT_CODES = (0, 128, 255)
-FREE_STEP_S = 0.5e-6
+
+# At a 0.5 us cap the slow run at the code 0 current stopped with "timestep
+# too small" on iin, which the bench source leaves without the DAC's
+# capacitance. The free-running runs take the ring deck's 0.25 us.
+FREE_STEP_S = bench.RING_STEP_S
 EDGE_STEP_S = 0.1e-6
 FREE_PERIODS = 3
 DELAY_PERIODS = 0.06
@@ -563,3 +567,17 @@ def calibrate(setup, generator, log=print):
                                   f"its law gives {expected:.3f} Hz")
     log(f"# search ends at code {code}, model {model_hz:.2f} Hz")
     return fit, path, code
+
+
+def trim(setup, generator, log=print):
+    """The searched code, with the model's and the transistors' frequency
+    errors at the reset code and at the searched code."""
+    fit, _, code = calibrate(setup, generator, log)
+    before = bench.ring_frequency(setup, bench.RESET_CODE, log)
+    after = before if code == bench.RESET_CODE else bench.ring_frequency(setup, code, log)
+    return code, {
+        "model_pretrim_error_pct": bench.error_pct(fit.frequency(bench.RESET_CODE)),
+        "model_posttrim_error_pct": bench.error_pct(fit.frequency(code)),
+        "pretrim_error_pct": bench.error_pct(before),
+        "posttrim_error_pct": bench.error_pct(after),
+    }
