@@ -234,3 +234,24 @@ def test_agreement_codes_avoid_the_fit_and_each_other():
         assert chosen[0] == 109
         assert not set(chosen) & (set(model.FIT_CODES) | set(model.DAC_CODES))
         assert abs(chosen[1] - code) <= 8
+
+
+def test_search_without_its_logic_fails(tmp_path):
+    path = tmp_path / "fit.txt"
+    model.write_fit(synthetic_fit(), path, "a test")
+    with pytest.raises(sim.SimulationError):
+        model.search(path, tmp_path, ycal=tmp_path / "ycal.sv")
+
+
+def test_edge_plan_lands_each_edge_in_a_high_phase():
+    period = 100e-6
+    levels, starts, stop = model.edge_plan(period)
+    assert levels[0] == 0 and all(a != b for a, b in zip(levels, levels[1:]))
+    release = model.bench.RELEASE_S
+    # free-running rises at release + (k + 1/2) T, high for half a period
+    phase = ((starts[1] - release) / period) % 1.0
+    assert 0.5 < phase < 1.0
+    for previous, start in zip(starts[1:], starts[2:]):
+        after = (start - previous - model.DELAY_PERIODS * period) / period
+        assert 0.5 < after < 1.0
+    assert stop > starts[-1] + period

@@ -1,5 +1,5 @@
 # ==============================================================================
-# model.py  Model fit, parameter files and core edge measures
+# model.py  Real-number model: characterisation, fit and Icarus runs
 # ==============================================================================
 
 import math
