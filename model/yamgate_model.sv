@@ -177,7 +177,8 @@ module yamgate_model (
     wait (loaded && gate === 1'b1);
     fork : running
       begin
-        #(release_periods * period_ns());
+        if (!$isunknown(code))
+          #(release_periods * period_ns());
         forever begin
           if ($isunknown(code)) begin
             rx_clk = 1'bx;
