@@ -10,8 +10,8 @@ PACKET_RUN = 24
 
 
 def agreement_codes(code):
-    """The reset code, the searched code and a third far from it, none of
-    them a code the fit was made at."""
+    """The reset code, the searched code (or its nearest free neighbour) and
+    a third far from it, none of them a code the fit was made at."""
     used = set(model.FIT_CODES) | set(model.DAC_CODES)
     chosen = [bench.RESET_CODE]
     for step in range(16):
