@@ -3,10 +3,12 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+JOBS    ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup signoff test unit build tables sizes crossed drift layout logic flow
+.PHONY: setup signoff test unit build tables sizes crossed drift layout logic flow model-fit \
+        run-length
 
 # ------------------------------------------------------------------------------
 # Set-up: the Python packages the project imports (make, patch, ngspice,
@@ -74,3 +76,13 @@ logic:
 
 flow:
 	$(PYTHON) -m flow.ycal
+
+# ------------------------------------------------------------------------------
+# Model parameters and run-length record, outside the sign-off
+# ------------------------------------------------------------------------------
+model-fit: layout
+	signoff extract signoff/ycore.toml ycore
+	$(PYTHON) -m benches.model_fit -j $(JOBS)
+
+run-length:
+	$(PYTHON) -m benches.run_length

@@ -4,7 +4,7 @@
 
 import sys
 
-from yamgate import bench, measure, sim
+from yamgate import bench, measure, model, sim
 
 RESET_GRACE_S = 1e-6
 
@@ -17,9 +17,11 @@ def main():
     setup.workdir.mkdir(parents=True, exist_ok=True)
     log = lambda text: print(text, file=sys.stderr)
 
-    code, before, after = bench.trim_search(setup, log)
+    # code from the model's calibration at this corner
+    code, errors = model.trim(setup, f"python3 -m benches.edge at corner {setup.corner}", log)
     print(f"code = {code}")
-    print(f"posttrim_error_pct = {bench.error_pct(after):.3f}")
+    for name, value in errors.items():
+        print(f"{name} = {value:.3f}")
 
     bit_time = 1.0 / bench.TARGET_HZ
     starts = [0.0] + [bench.START_S + index * bit_time for index in range(len(LEVELS) - 1)]

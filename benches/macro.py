@@ -5,7 +5,7 @@
 import os
 import sys
 
-from yamgate import bench, measure, sim
+from yamgate import bench, measure, model, sim
 
 
 def main():
@@ -14,11 +14,11 @@ def main():
     rate_ppm = float(os.environ.get("SIGNOFF_RATE_PPM", sys.argv[1] if len(sys.argv) > 1 else 0))
     log = lambda text: print(text, file=sys.stderr)
 
-    # trim
-    code, before, after = bench.trim_search(setup, log)
+    # code from the model's calibration at this corner
+    code, errors = model.trim(setup, f"python3 -m benches.macro at corner {setup.corner}", log)
     print(f"code = {code}")
-    print(f"pretrim_error_pct = {bench.error_pct(before):.3f}")
-    print(f"posttrim_error_pct = {bench.error_pct(after):.3f}")
+    for name, value in errors.items():
+        print(f"{name} = {value:.3f}")
 
     # pattern at the offset rate
     bit_time = 1.0 / (bench.TARGET_HZ * (1.0 + rate_ppm * 1e-6))
