@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: setup signoff test unit build tables sizes crossed layout
+.PHONY: setup signoff test unit build tables sizes crossed layout synth ytrim_verilog
 
 # ------------------------------------------------------------------------------
 # Set-up: the Python packages the project imports (make, patch, ngspice,
@@ -44,6 +44,13 @@ sizes:
 	$(PYTHON) -m sizing.size_yref
 	$(PYTHON) -m sizing.size_ydac
 	$(PYTHON) -m sizing.size_ycore
+
+# ------------------------------------------------------------------------------
+# Logic netlists
+# ------------------------------------------------------------------------------
+# ytrim as structural Verilog for the Icarus benches of the logic
+ytrim_verilog:
+	$(PYTHON) -m yamgate.netlist verilog spice/ytrim.spice ytrim -o build/ytrim/ytrim.v
 
 # ------------------------------------------------------------------------------
 # Layout

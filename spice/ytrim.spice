@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt ytrim rx_clk ddin_b rx_data
-+ trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 trim_load
++ trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 trim_load rst_n
 + trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
 + cal_en ref_clk c0 c1 c2 c3 c4 c5 c6 c7
 + cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_code6 cal_code7
@@ -33,15 +33,23 @@ Xsel5   next5  trim_in5  c5  cal_en  vddd  vss  sg13g2_mux2_1
 Xsel6   next6  trim_in6  c6  cal_en  vddd  vss  sg13g2_mux2_1
 Xsel7   next7  trim_in7  c7  cal_en  vddd  vss  sg13g2_mux2_1
 
-* latches, not flops, for leakage
-Xhold0  trim_out0  next0  load  vddd  vss  sg13g2_dlhq_1
-Xhold1  trim_out1  next1  load  vddd  vss  sg13g2_dlhq_1
-Xhold2  trim_out2  next2  load  vddd  vss  sg13g2_dlhq_1
-Xhold3  trim_out3  next3  load  vddd  vss  sg13g2_dlhq_1
-Xhold4  trim_out4  next4  load  vddd  vss  sg13g2_dlhq_1
-Xhold5  trim_out5  next5  load  vddd  vss  sg13g2_dlhq_1
-Xhold6  trim_out6  next6  load  vddd  vss  sg13g2_dlhq_1
-Xhold7  trim_out7  next7  load  vddd  vss  sg13g2_dlhq_1
+* Latches, not flops, for leakage. rst_n loads the reset code 109 (0x6D). A
+* kit latch resets to Q = 0, so the bits that are 1 in 109 (0, 2, 3, 5, 6) store
+* their complement and drive trim_out from Q_N.
+Xinv0   next0_b  next0  vddd  vss  sg13g2_inv_1
+Xinv2   next2_b  next2  vddd  vss  sg13g2_inv_1
+Xinv3   next3_b  next3  vddd  vss  sg13g2_inv_1
+Xinv5   next5_b  next5  vddd  vss  sg13g2_inv_1
+Xinv6   next6_b  next6  vddd  vss  sg13g2_inv_1
+
+Xhold0  held0_b    trim_out0  next0_b  load  rst_n  vddd  vss  sg13g2_dlhr_1
+Xhold1  trim_out1             next1    load  rst_n  vddd  vss  sg13g2_dlhrq_1
+Xhold2  held2_b    trim_out2  next2_b  load  rst_n  vddd  vss  sg13g2_dlhr_1
+Xhold3  held3_b    trim_out3  next3_b  load  rst_n  vddd  vss  sg13g2_dlhr_1
+Xhold4  trim_out4             next4    load  rst_n  vddd  vss  sg13g2_dlhrq_1
+Xhold5  held5_b    trim_out5  next5_b  load  rst_n  vddd  vss  sg13g2_dlhr_1
+Xhold6  held6_b    trim_out6  next6_b  load  rst_n  vddd  vss  sg13g2_dlhr_1
+Xhold7  trim_out7             next7    load  rst_n  vddd  vss  sg13g2_dlhrq_1
 
 * ------------------------------------------------------------------------------
 * Isolation and DAC code gate
@@ -61,23 +69,27 @@ Xgate7  c7  trim_out7  cal_code7  cal_en  vddd  vss  sg13g2_mux2_1
 * ------------------------------------------------------------------------------
 * Calibration clocks
 * ------------------------------------------------------------------------------
-* ref_clk drives the clock inverter of lgcp_1 directly, unlike cal_code and
-* cal_load. Its pad must hold it low while vddc is cut to avoid crowbar current.
-Xrefgate   cal_ref_clk   ref_clk  cal_en  vddd  vss  sg13g2_lgcp_1
-Xringgate  cal_ring_clk  rx_clk   cal_en  vddd  vss  sg13g2_lgcp_1
+* ref_clk meets cal_en in a nand2 first, whose cal_en device is in series with
+* ref_clk's NMOS, so a ref_clk floating with vddc cut draws no crowbar current.
+* A pulse that cal_en cuts short reaches ycal only while it is held in reset.
+Xrefnand   ref_clk_b     ref_clk     cal_en  vddd  vss  sg13g2_nand2_1
+Xrefinv    ref_clk_en    ref_clk_b   vddd    vss        sg13g2_inv_1
+Xrefgate   cal_ref_clk   ref_clk_en  cal_en  vddd  vss  sg13g2_lgcp_1
+Xringgate  cal_ring_clk  rx_clk      cal_en  vddd  vss  sg13g2_lgcp_1
 
 * ------------------------------------------------------------------------------
 * Data sampler
 * ------------------------------------------------------------------------------
-* Q_N restores the polarity of din from ddin_b.
-Xsample  sample  rx_data  rx_clk  ddin_b  tie_hi  vddd  vss  sg13g2_dfrbp_1
-Xtie     tie_hi  vddd  vss  sg13g2_tiehi
+* Q_N restores the polarity of din from ddin_b. rst_n clears the flop, so
+* rx_data is high after reset rather than unknown.
+Xsample  sample  rx_data  rx_clk  ddin_b  rst_n  vddd  vss  sg13g2_dfrbp_1
 
 * ------------------------------------------------------------------------------
 * Wire loads, estimated
 * ------------------------------------------------------------------------------
-* cal_en spans every bit, the clock gates and the strobe
+* cal_en and rst_n span every bit
 XCen     cal_en  vss  cparasitic  c=10f
+XCrst    rst_n   vss  cparasitic  c=10f
 XCload   load    vss  cparasitic  c=5f
 XCclk    rx_clk  vss  cparasitic  c=3f
 
