@@ -3,6 +3,8 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
@@ -18,7 +20,7 @@ setup:
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: setup layout
+signoff: setup layout synth
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -48,6 +50,18 @@ sizes:
 # ------------------------------------------------------------------------------
 # Logic netlists
 # ------------------------------------------------------------------------------
+# ycal to the kit's cells at the typical Liberty, then to SPICE. abc hangs
+# with TERM unset and a long TMPDIR, so both are set here.
+synth: build/ycal/ycal.spice
+
+build/ycal/ycal.v: rtl/ycal.sv synth/ycal.tcl
+	mkdir -p build/ycal
+	TMPDIR=/tmp TERM=xterm LIBERTY=$(LIBERTY) RTL=$< OUTPUT=$@ \
+	  yosys -q -l build/ycal/yosys.log -c synth/ycal.tcl
+
+build/ycal/ycal.spice: build/ycal/ycal.v yamgate/netlist.py
+	$(PYTHON) -m yamgate.netlist spice $< ycal -o $@
+
 # ytrim as structural Verilog for the Icarus benches of the logic
 ytrim_verilog:
 	$(PYTHON) -m yamgate.netlist verilog spice/ytrim.spice ytrim -o build/ytrim/ytrim.v

@@ -64,7 +64,7 @@ RANGE_CODES = (0, 255)
 RANGE_FIGURES = tuple(f"ring.freq_code{code}_hz" for code in RANGE_CODES)
 
 # the project's own row on the ytrim deck
-OWN_ROWS = {"ytrim.ytrim_failures": ("ytrim_function", None, 0)}
+OWN_ROWS = {"ytrim.failures": ("held_code", None, 0)}
 
 
 # ------------------------------------------------------------------------------
@@ -120,8 +120,8 @@ def netlist():
 def run_deck(crossing, name, deck, parameters):
     lines = (sim.ROOT / deck).read_text().splitlines()
     params = "".join(f".param {key}={value}\n" for key, value in parameters.items())
-    text = (lines[0] + "\n" + header(crossing) + params
-            + netlist() + "\n".join(lines[1:]) + "\n")
+    body = "\n".join(lines[1:]).replace(".include ../spice/", f".include {sim.ROOT / 'spice'}/")
+    text = lines[0] + "\n" + header(crossing) + params + netlist() + body + "\n"
     found, _ = sim.run(text, WORK / crossing.name / name, name=name)
     return {f"{name}.{key}": value for key, value in found.items()}
 

@@ -50,7 +50,9 @@ def main():
                 for name in "adc"]
     for name, current in zip("adc", supplies):
         print(f"i_vdd{name}_na = {current * 1e9:.3f}")
-    print(f"rx_power_nw = {sum(supplies) * setup.vdd * 1e9:.3f}")
+    idle = bench.ycal_idle_current(setup)
+    print(f"i_ycal_na = {idle * 1e9:.3f}")
+    print(f"rx_power_nw = {(sum(supplies) + idle) * setup.vdd * 1e9:.3f}")
 
 
 if __name__ == "__main__":

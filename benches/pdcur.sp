@@ -30,6 +30,22 @@ Rcal   cal_src   cal_en  10k
 Vref   ref_src   0  0
 Rref   ref_src   ref_clk  10k
 
+* rst_n low while vddd comes up
+Vrst   rst_src   0  pwl(0 0 5u 0 5.01u {vdd})
+Rrst   rst_src   rst_n  10k
+
+* ycal's outputs low, as in its reset
+Vcallow  cal_low  0  0
+Rcal0    cal_low  cal_code0  10k
+Rcal1    cal_low  cal_code1  10k
+Rcal2    cal_low  cal_code2  10k
+Rcal3    cal_low  cal_code3  10k
+Rcal4    cal_low  cal_code4  10k
+Rcal5    cal_low  cal_code5  10k
+Rcal6    cal_low  cal_code6  10k
+Rcal7    cal_low  cal_code7  10k
+Rcal8    cal_low  cal_load   10k
+
 * held code 109 (0x6D)
 Vtrim0  trim_src0  0  pwl(0 0 2u {vdd})
 Vtrim1  trim_src1  0  0
@@ -53,10 +69,11 @@ Rload  load_src  trim_load  10k
 * ------------------------------------------------------------------------------
 * Macro and its loads
 * ------------------------------------------------------------------------------
-X1  din pd stby cal_en
+X1  din pd stby cal_en rst_n
 +   trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 trim_load
 +   trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
-+   ref_clk cal_done cal_timeout rx_clk rx_data vdda vddd vddc 0  yamgate
++   ref_clk cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_code6 cal_code7
++   cal_load cal_ref_clk cal_ring_clk rx_clk rx_data vdda vddd vddc 0  yamgate_rx
 
 Cclk   rx_clk   0  10f
 Cdata  rx_data  0  10f

@@ -2,43 +2,54 @@
 * yamgate.spice  Gated-oscillator CDR macro, top level
 * ==============================================================================
 * The leaves (yref, ydac, ycore, ytrim) are supplied by the sign-off run or by
-* yamgate/sim.py, so this file includes none of them.
+* yamgate/sim.py, and ycal by build/ycal/ycal.spice from make synth, so this
+* file includes none of them.
 
-.subckt yamgate din pd stby cal_en
+* ------------------------------------------------------------------------------
+* Receiver without the calibration logic
+* ------------------------------------------------------------------------------
+* ycal's outputs are ports here, so the receive benches can drive them low as
+* ycal does in reset.
+.subckt yamgate_rx din pd stby cal_en rst_n
++ trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 trim_load
++ trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
++ ref_clk cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_code6 cal_code7
++ cal_load cal_ref_clk cal_ring_clk rx_clk rx_data vdda vddd vddc vss
+
+* bias: reference and DAC
+Xref   vbnr  pd  vdda  vss  yref
+Xdac   iout  c0 c1 c2 c3 c4 c5 c6 c7  vbnr  pd  vdda  vss  ydac
+
+* timing core
+Xcore  din  iout  cal_en  stby  pd  rx_clk  ddin_b  vdda  vss  ycore
+
+* always-on logic
+Xtrim  rx_clk  ddin_b  rx_data
++      trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7  trim_load  rst_n
++      trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
++      cal_en  ref_clk  c0 c1 c2 c3 c4 c5 c6 c7
++      cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_code6 cal_code7
++      cal_load  cal_ref_clk  cal_ring_clk
++      vddd  vddc  vss  ytrim
+
+.ends yamgate_rx
+
+* ------------------------------------------------------------------------------
+* Whole macro
+* ------------------------------------------------------------------------------
+.subckt yamgate din pd stby cal_en rst_n
 + trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 trim_load
 + trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
 + ref_clk cal_done cal_timeout rx_clk rx_data vdda vddd vddc vss
 
-* ------------------------------------------------------------------------------
-* Bias: reference and DAC
-* ------------------------------------------------------------------------------
-Xref   vbnr  pd  vdda  vss  yref
-Xdac   iout  c0 c1 c2 c3 c4 c5 c6 c7  vbnr  pd  vdda  vss  ydac
+Xrx   din  pd  stby  cal_en  rst_n
++     trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7  trim_load
++     trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
++     ref_clk  cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_code6 cal_code7
++     cal_load  cal_ref_clk  cal_ring_clk  rx_clk  rx_data  vdda  vddd  vddc  vss  yamgate_rx
 
-* ------------------------------------------------------------------------------
-* Timing core
-* ------------------------------------------------------------------------------
-Xcore  din  iout  cal_en  stby  pd  rx_clk  ddin_b  vdda  vss  ycore
-
-* ------------------------------------------------------------------------------
-* Always-on logic
-* ------------------------------------------------------------------------------
-Xtrim  rx_clk  ddin_b  rx_data
-+      trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7  trim_load
-+      trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
-+      cal_en  ref_clk  c0 c1 c2 c3 c4 c5 c6 c7
-+      cal_low cal_low cal_low cal_low cal_low cal_low cal_low cal_low
-+      cal_low  cal_ref_clk  cal_ring_clk
-+      vddd  vddc  vss  ytrim
-
-* ------------------------------------------------------------------------------
-* Calibration logic port
-* ------------------------------------------------------------------------------
-* ycal is not part of this netlist yet. Tie devices on vddd hold its outputs low,
-* so the held code comes from trim_in and the calibration pins read 0, with vddc
-* on or cut.
-XMtie0  cal_low      vddd  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-XMtie1  cal_done     vddd  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
-XMtie2  cal_timeout  vddd  vss  vss  sg13_lv_nmos  w=0.30u  l=0.13u  ng=1
+Xcal  cal_en  cal_ref_clk  cal_ring_clk
++     cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_code6 cal_code7
++     cal_load  cal_done  cal_timeout  vddc  vss  ycal
 
 .ends yamgate

@@ -127,3 +127,42 @@ def test_ring_deck_stops_at_the_last_counted_edge(tmp_path):
     last = bench.SETTLE_EDGES + bench.RING_PERIODS + 1
     assert ".option autostop" in deck
     assert f"when v(rx_clk)=0.6 rise={last}" in deck
+
+
+# ------------------------------------------------------------------------------
+# Receiver deck and ycal's idle current
+# ------------------------------------------------------------------------------
+
+def test_macro_deck_drives_the_receiver_ports(tmp_path):
+    setup = bench.Setup(header="", netlist="", workdir=tmp_path, vdd=VDD, corner="tt")
+    deck = bench.macro_deck(setup, 109, [(0, 0)], 1e-3, tmp_path / "macro.raw", ["v(din)"], "t")
+    instance = next(line for line in deck.splitlines() if line.startswith("X1 "))
+    pins = instance.split()[1:-1]
+    assert instance.split()[-1] == "yamgate_rx"
+    assert pins[:5] == ["din", "pd", "stby", "cal_en", "rst_n"]
+    assert pins[pins.index("ref_clk") + 1:pins.index("cal_load") + 1] == (
+        [f"cal_code{bit}" for bit in range(8)] + ["cal_load"])
+    # every ycal output held low through the logic source resistance
+    for name in [f"cal_code{bit}" for bit in range(8)] + ["cal_load"]:
+        assert any(line.split()[1:4] == ["cal_low", name, "10000"] for line in deck.splitlines()
+                   if line.startswith("Rcal"))
+    assert "Vrst   rst_src   0  pwl(0 0 5e-06 0 5.01e-06 1.2)" in deck
+
+
+def test_ycal_deck_holds_reset_with_ports_in_order(tmp_path):
+    setup = bench.Setup(header="", netlist="", workdir=tmp_path, vdd=VDD, corner="tt")
+    deck = bench.ycal_deck(setup, tmp_path / "ycal.raw")
+    instance = next(line for line in deck.splitlines() if line.startswith("X1 "))
+    assert instance.split() == (["X1", "cal_en", "ref_clk", "ring_clk"]
+                                + [f"cal_code{bit}" for bit in range(8)]
+                                + ["cal_load", "cal_done", "cal_timeout", "vddc", "0", "ycal"])
+    assert "Vlow   low_src  0  0" in deck
+    assert "tran " in deck
+    assert not any(line.split()[:1] in (["op"], [".op"]) for line in deck.splitlines())
+
+
+def test_ycal_idle_current_needs_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "YCAL_NETLIST", tmp_path / "missing.spice")
+    setup = bench.Setup(header="", netlist="", workdir=tmp_path, vdd=VDD, corner="tt")
+    with pytest.raises(RuntimeError, match="make synth"):
+        bench.ycal_idle_current(setup)

@@ -150,7 +150,8 @@ def small_spice(orders, text=None):
 
 def test_spice_ports_follow_the_module_with_buses_ascending(orders):
     lines = small_spice(orders)
-    assert ".subckt small clk rst_n code0 code1 code2 done spare vddc vss" in lines
+    assert ".subckt small clk rst_n code0 code1 code2 done spare vddc" in lines
+    assert "+ vss" in lines
     assert lines[-1] == ".ends small"
 
 

@@ -25,6 +25,7 @@ OUTPUT_LOAD_F = 10e-15
 
 # run plan
 SUPPLY_RAMP_S = 2e-6
+RESET_END_S = 5e-6
 LOAD_START_S = 10e-6
 LOAD_END_S = 16e-6
 RELEASE_S = 20e-6
@@ -35,6 +36,12 @@ SEARCH_RUNS = 12
 
 # a receive transient on the extracted core takes 30 to 40 CPU-minutes
 RECEIVE_TIMEOUT_S = 4200
+
+# ycal held in reset
+YCAL_NETLIST = sim.ROOT / "build" / "ycal" / "ycal.spice"
+YCAL_STOP_S = 30e-6
+YCAL_WINDOW_S = 10e-6
+YCAL_STEP_S = 1e-6
 
 # free-running runs
 RING_STEP_S = 0.25e-6
@@ -100,7 +107,8 @@ def data_points(levels, starts, vdd, edge=DATA_EDGE_S):
 
 
 def macro_deck(setup, code, din_points, stop, raw, saves, title):
-    """The whole macro with its held code loaded through trim_in and trim_load.
+    """The receiver (yamgate_rx) with its held code loaded through trim_in and
+    trim_load, and ycal's outputs held low as in its reset.
 
     The supplies ramp up from zero, so the run starts from a trivial operating
     point and every block goes through its own start-up first. Standby holds
@@ -122,9 +130,14 @@ def macro_deck(setup, code, din_points, stop, raw, saves, title):
     load = pwl([(0, 0), (LOAD_START_S, 0), (LOAD_START_S + LOGIC_EDGE_S, vdd),
                 (LOAD_END_S - LOGIC_EDGE_S, vdd), (LOAD_END_S, 0)])
 
-    pins = ("din pd stby cal_en " + " ".join(f"trim_in{bit}" for bit in range(8))
+    calibration = [f"cal_code{bit}" for bit in range(8)] + ["cal_load"]
+    idle = "\n".join(f"Rcal{index}  cal_low  {name}  {LOGIC_OHM:g}"
+                     for index, name in enumerate(calibration))
+    reset = pwl([(0, 0), (RESET_END_S, 0), (RESET_END_S + LOGIC_EDGE_S, vdd)])
+    pins = ("din pd stby cal_en rst_n " + " ".join(f"trim_in{bit}" for bit in range(8))
             + " trim_load " + " ".join(f"trim_out{bit}" for bit in range(8))
-            + " ref_clk cal_done cal_timeout rx_clk rx_data vdda vddd vddc 0")
+            + " ref_clk " + " ".join(calibration)
+            + " cal_ref_clk cal_ring_clk rx_clk rx_data vdda vddd vddc 0")
     return f"""{title}
 {setup.header}
 {setup.netlist}
@@ -149,12 +162,20 @@ Rcal   cal_src   cal_en  {LOGIC_OHM:g}
 Vref   ref_src   0  0
 Rref   ref_src   ref_clk  {LOGIC_OHM:g}
 
+* rst_n low while vddd comes up
+Vrst   rst_src   0  {reset}
+Rrst   rst_src   rst_n  {LOGIC_OHM:g}
+
+* ycal's outputs low, as in its reset
+Vcallow  cal_low  0  0
+{idle}
+
 * held code through trim_in and trim_load
 {trim}
 Vload  load_src  0  {load}
 Rload  load_src  trim_load  {LOGIC_OHM:g}
 
-X1  {pins}  yamgate
+X1  {pins}  yamgate_rx
 
 * outputs into the next stage's input
 Cclk   rx_clk   0  {OUTPUT_LOAD_F:g}
@@ -303,6 +324,56 @@ def trim_search(setup, log=print):
 
 def error_pct(frequency):
     return 100.0 * (frequency / TARGET_HZ - 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Idle current of the calibration logic
+# ------------------------------------------------------------------------------
+
+def ycal_deck(setup, raw):
+    """ycal's gate-level netlist on its own supply, held in reset by cal_en."""
+    vdd = setup.vdd
+    low = "\n".join(f"R{name}  low_src  {name}  {LOGIC_OHM:g}"
+                    for name in ("cal_en", "ref_clk", "ring_clk"))
+    outputs = " ".join([f"cal_code{bit}" for bit in range(8)]
+                       + ["cal_load", "cal_done", "cal_timeout"])
+    return f"""ycal idle current in reset
+{setup.header}
+{setup.netlist}
+.include {YCAL_NETLIST}
+
+* vddc ramped from zero, so the run starts from a trivial operating point
+Vvddc  vddc  0  {pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])}
+
+* cal_en low holds ycal in reset; the gated clocks from ytrim are low
+Vlow   low_src  0  0
+{low}
+
+X1  cal_en ref_clk ring_clk {outputs} vddc 0  ycal
+
+* ytrim's mux and strobe inputs
+{chr(10).join(f"Cout{index}  {name}  0  {OUTPUT_LOAD_F:g}" for index, name in enumerate(outputs.split()))}
+
+.control
+save i(vvddc)
+tran 20n {YCAL_STOP_S:.9g} 0 {YCAL_STEP_S:g}
+write {raw} i(vvddc)
+.endc
+.end
+"""
+
+
+def ycal_idle_current(setup):
+    """vddc current of ycal in reset, averaged over the end of a short
+    transient. An operating point is not used, because one that fails turns
+    silently into a transient one and can leave latches metastable."""
+    if not YCAL_NETLIST.is_file():
+        raise sim.SimulationError(f"{YCAL_NETLIST} is missing; run make synth")
+    raw = setup.workdir / "ycal_idle.raw"
+    sim.run(ycal_deck(setup, raw), setup.workdir, name="ycal_idle")
+    data = sim.read_raw(raw)
+    return -measure.average(data["time"], data["i(vvddc)"], YCAL_STOP_S - YCAL_WINDOW_S,
+                            YCAL_STOP_S, name="vddc")
 
 
 # ------------------------------------------------------------------------------
