@@ -76,8 +76,9 @@ Vcc7   cc_src7  0  pwl(0 0 33u 0 33.01u {vdd})
 * the first cal_load pulse comes with cal_en low and must be ignored
 Vcld   cld_src  0  pwl(0 0 18u 0 18.01u {vdd} 20u {vdd} 20.01u 0 28u 0 28.01u {vdd} 30u {vdd} 30.01u 0)
 
-* 32.768 kHz stands in at 1 MHz: high from k + 0.5 us to k + 1 us, up to 36 us
-Vref   ref_src  0  pulse(0 {vdd} 0.5u 10n 10n 0.49u 1u 36)
+* ref_clk at 500 kHz, nine pulses from 22.5 us to 38.5 us, seven of them
+* inside cal_en
+Vref   ref_src  0  pulse(0 {vdd} 22.5u 10n 10n 0.49u 2u 9)
 
 * Each vddc-domain input is driven through the 10 kOhm on-resistance of its
 * driver until vddc is cut at 41 us. The drivers then let go, and a 10 MOhm
@@ -134,23 +135,24 @@ XCo7    trim_out7     0  cparasitic  c=5f
 * ------------------------------------------------------------------------------
 * Analysis and checks
 * ------------------------------------------------------------------------------
-.tran 10n 60u 0 0.1u
+.tran 10n 50u 0 0.1u
 
 .control
 run
-meas tran driven_a avg i(Vvddd) from=38u to=40u
-meas tran float_a  avg i(Vvddd) from=55u to=60u
+linearize v(vddd) v(cal_ref_clk) v(cal_ring_clk) v(rx_data) i(vvddd)
++ v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3)
++ v(trim_out4) v(trim_out5) v(trim_out6) v(trim_out7)
++ v(x1.c0) v(x1.c1) v(x1.c2) v(x1.c3) v(x1.c4) v(x1.c5) v(x1.c6) v(x1.c7)
+
+* vddd current with the vddc inputs driven, then floating
+meas tran driven_a avg i(vvddd) from=38u to=40u
+meas tran float_a  avg i(vvddd) from=45u to=50u
 let driven_na = -driven_a * 1e9
 let float_na  = -float_a * 1e9
 let extra_na  = float_na - driven_na
 echo "idle_na = $&driven_na"
 echo "ref_float_na = $&float_na"
 echo "ref_float_extra_na = $&extra_na"
-
-linearize v(vddd) v(cal_ref_clk) v(cal_ring_clk) v(rx_data)
-+ v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3)
-+ v(trim_out4) v(trim_out5) v(trim_out6) v(trim_out7)
-+ v(x1.c0) v(x1.c1) v(x1.c2) v(x1.c3) v(x1.c4) v(x1.c5) v(x1.c6) v(x1.c7)
 
 let failures = 0
 let high = 0.8 * v(vddd)[200]
@@ -159,7 +161,7 @@ let low  = 0.2 * v(vddd)[200]
 * held code and DAC code: reset, trim_load, trim_in without strobe,
 * cal_load with cal_en low, gated code, cal_load, new code without
 * strobe, cal_en low, vddc cut with floating inputs
-compose check_time values 4.5u 12u 15u 22u 26u 32u 35u 39u 50u 59.5u
+compose check_time values 4.5u 12u 15u 22u 26u 32u 35u 39u 44u 49.5u
 compose held_code  values 109  146 146 146 146 43  43  43  43  43
 compose dac_code   values 109  146 146 146 43  43  212 43  43  43
 let k = 0
@@ -187,7 +189,7 @@ while k < length(check_time)
 end
 
 * the sampler is cleared by rst_n, and rx_clk never rises under pd
-foreach when 4.5e-6 12e-6 59.5e-6
+foreach when 4.5e-6 12e-6 49.5e-6
   let index = floor($when / 10n + 0.5)
   if v(rx_data)[index] lt high
     let failures = failures + 1
@@ -202,7 +204,7 @@ let ring_on = v(cal_ring_clk) gt 0.5 * v(vddd)
 let ref_rises  = floor(mean((ref_on[1,count-1] - ref_on[0,count-2]) gt 0) * (count - 1) + 0.5)
 let ring_rises = floor(mean((ring_on[1,count-1] - ring_on[0,count-2]) gt 0) * (count - 1) + 0.5)
 echo "ref_clk_pulses = $&ref_rises"
-if ref_rises ne 12
+if ref_rises ne 7
   let failures = failures + 1
   echo FAIL cal_ref_clk rises $&ref_rises times
 end
