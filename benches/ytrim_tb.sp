@@ -135,7 +135,9 @@ XCo7    trim_out7     0  cparasitic  c=5f
 * ------------------------------------------------------------------------------
 * Analysis and checks
 * ------------------------------------------------------------------------------
-.tran 10n 50u 0 0.1u
+* Steps are capped at 50 ns. At 0.1 us the slow run stopped at a ref_clk edge
+* with "timestep too small" on pd, the first node that ngspice checks.
+.tran 10n 50u 0 50n
 
 .control
 run

@@ -335,8 +335,9 @@ def ycal_deck(setup, raw):
     vdd = setup.vdd
     low = "\n".join(f"R{name}  low_src  {name}  {LOGIC_OHM:g}"
                     for name in ("cal_en", "ref_clk", "ring_clk"))
-    outputs = " ".join([f"cal_code{bit}" for bit in range(8)]
-                       + ["cal_load", "cal_done", "cal_timeout"])
+    outputs = [f"cal_code{bit}" for bit in range(8)] + ["cal_load", "cal_done", "cal_timeout"]
+    loads = "\n".join(f"Cout{index}  {name}  0  {OUTPUT_LOAD_F:g}"
+                      for index, name in enumerate(outputs))
     return f"""ycal idle current in reset
 {setup.header}
 {setup.netlist}
@@ -349,10 +350,10 @@ Vvddc  vddc  0  {pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])}
 Vlow   low_src  0  0
 {low}
 
-X1  cal_en ref_clk ring_clk {outputs} vddc 0  ycal
+X1  cal_en ref_clk ring_clk {' '.join(outputs)} vddc 0  ycal
 
 * ytrim's mux and strobe inputs
-{chr(10).join(f"Cout{index}  {name}  0  {OUTPUT_LOAD_F:g}" for index, name in enumerate(outputs.split()))}
+{loads}
 
 .control
 save i(vvddc)
