@@ -331,7 +331,11 @@ def error_pct(frequency):
 # ------------------------------------------------------------------------------
 
 def ycal_deck(setup, raw):
-    """ycal's gate-level netlist on its own supply, held in reset by cal_en."""
+    """ycal's gate-level netlist on its own supply, held in reset by cal_en.
+
+    The kit's whole cell library is included, because the sign-off netlist
+    holds only the cells that the listed blocks use.
+    """
     vdd = setup.vdd
     low = "\n".join(f"R{name}  low_src  {name}  {LOGIC_OHM:g}"
                     for name in ("cal_en", "ref_clk", "ring_clk"))
@@ -340,7 +344,7 @@ def ycal_deck(setup, raw):
                       for index, name in enumerate(outputs))
     return f"""ycal idle current in reset
 {setup.header}
-{setup.netlist}
+.include {sim.STDCELLS}
 .include {YCAL_NETLIST}
 
 * vddc ramped from zero, so the run starts from a trivial operating point
