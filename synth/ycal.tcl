@@ -7,7 +7,7 @@ yosys -import
 set liberty $::env(LIBERTY)
 set output  $::env(OUTPUT)
 
-# scan, set-reset and delay cells are left out, and so are decap and fill
+# cells left out: scan, clock gate, tristate, delay, decap and fill
 set dont_use {sg13g2_sdf* sg13g2_slgcp* sg13g2_dlygate* sg13g2_sighold
               sg13g2_antennanp sg13g2_decap* sg13g2_fill* sg13g2_lgcp* sg13g2_ebufn*
               sg13g2_einvn*}

@@ -1,4 +1,6 @@
-/* Hand-written netlist in the form of Yosys's write_verilog -noattr */
+// ==============================================================================
+// yosys_small.v  Small netlist in the form of Yosys's output
+// ==============================================================================
 
 module small(clk, rst_n, code, done, spare);
   wire _0_;
