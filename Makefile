@@ -4,11 +4,13 @@
 
 PYTHON  ?= python3
 JOBS    ?= 2
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: setup signoff test unit build tables sizes crossed drift layout logic flow model-fit \
-        run-length
+        run-length synth ytrim_verilog
 
 # ------------------------------------------------------------------------------
 # Set-up: the Python packages the project imports (make, patch, ngspice,
@@ -20,7 +22,7 @@ setup:
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
-signoff: setup layout
+signoff: setup layout synth
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -46,6 +48,25 @@ sizes:
 	$(PYTHON) -m sizing.size_yref
 	$(PYTHON) -m sizing.size_ydac
 	$(PYTHON) -m sizing.size_ycore
+
+# ------------------------------------------------------------------------------
+# Logic netlists
+# ------------------------------------------------------------------------------
+# ycal to the kit's cells at the typical Liberty, then to SPICE. abc hangs
+# with TERM unset and a long TMPDIR, so both are set here.
+synth: build/ycal/ycal.spice
+
+build/ycal/ycal.v: rtl/ycal.sv synth/ycal.tcl
+	mkdir -p build/ycal
+	TMPDIR=/tmp TERM=xterm LIBERTY=$(LIBERTY) RTL=$< OUTPUT=$@ \
+	  yosys -q -l build/ycal/yosys.log -c synth/ycal.tcl
+
+build/ycal/ycal.spice: build/ycal/ycal.v yamgate/netlist.py
+	$(PYTHON) -m yamgate.netlist spice $< ycal -o $@
+
+# ytrim as structural Verilog for the Icarus benches of the logic
+ytrim_verilog:
+	$(PYTHON) -m yamgate.netlist verilog spice/ytrim.spice ytrim -o build/ytrim/ytrim.v
 
 # ------------------------------------------------------------------------------
 # Layout
