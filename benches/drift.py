@@ -27,8 +27,10 @@ WORK = sim.ROOT / "build" / "drift"
 # supply and temperature moved toward the middle of the range
 MOVES = {"tt": (1.32, 70), "slow": (1.20, 35), "fast": (1.20, 35)}
 
-# sampling budget of a run, in percent of a bit (Section 4 of the architecture)
-LATE_BUDGET_PCT = 44.0
+# The last sample of a run of zeros may lie 33% of a bit late: a falling din
+# edge reaches ddin_b in about 15 us at tt, and the first rising edge of rx_clk
+# comes 0.555 of a period after release (model bench at tt).
+LATE_BUDGET_PCT = 33.0
 FIRST_EDGE_PCT = 3.0
 TRIM_ERROR_PCT = 0.9
 RATE_OFFSET_PCT = 0.5
@@ -103,8 +105,9 @@ def report(results, commit):
            f"their ranges, by ``make drift`` on commit {commit}"
            f" ({datetime.date.today().isoformat()}).", "",
            "The longest run counts the worst trim error (+0.9%), the rate offset (0.5%)",
-           "and the drift since the trim, against the 44% of a bit that the last sample",
-           "of a run may lie late, less 3% for the first sampling edge. It is given for",
+           "and the drift since the trim, against the 33% of a bit that the last sample",
+           "of a run of zeros may lie late at tt, less 3% for the first sampling edge",
+           "(model bench). It is given for",
            "a change of 10 mV, of 10 K, and of the whole move of either.", ""]
     rows = [("Corner", "Code", "f (Hz)", "Supply move", "Per 10 mV", "Temperature move",
              "Per 10 K", "Run, 10 mV", "Run, 10 K", "Run, whole move")]

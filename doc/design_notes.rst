@@ -455,3 +455,80 @@ few nanoseconds just before it falls. That kick comes through the output
 stage's gate-drain capacitance as the hold device pulls the first node down
 and the second node rises sharply; rx_clk is already high, so the sampler sees
 no edge from it.
+
+7. Model and calibration logic
+==============================
+
+7.1 DAC table from nine operating points
+----------------------------------------
+
+The model takes the DAC current at every code into the real ymirror input. With
+ycore attached, each operating point went through gmin stepping and took about
+3.5 s at tt, so 256 of them would cost about 15 minutes a corner, in every
+model, macro and edge run. ``.option itl1=2000`` was slower, ``rshunt=1e12``
+still stepped and moved the current by 0.15%, ``noopiter`` gained nothing, and
+a DC sweep of the code through B-sources stalled past 10 minutes. A transient
+that steps through all 256 codes took 4 min 50 s and agreed with the operating
+points within 0.01%. The bench now takes nine operating points (code 0 and
+each bit alone) and builds the table by superposition; it agrees with the
+256-code transient within 0.04% and takes about 38 s. The agreement row
+compares the model with the transistors at three codes through reference, DAC
+and core, so a DAC that did not add up would show there.
+
+7.2 Free-running core on a bench source
+---------------------------------------
+
+The free-running runs of the core alone stopped at slow with "timestep too
+small" on iin at 463 us at the ring deck's earlier 0.5 us step cap, because
+the bench's current source leaves that node without the DAC's capacitance.
+They run at 0.25 us, as the ring deck does (72 s at slow). The edge run of the
+characterisation stays at 0.1 us: at 0.25 us it gave the same figures within
+0.06% and saved only a quarter of its time.
+
+7.3 Model clock after an unknown code
+-------------------------------------
+
+In the first cut rx_clk stayed unknown after the code became known, because an
+inverted x stays x. The ring now restarts from 0 when the code leaves x.
+
+7.4 Run length of the model
+---------------------------
+
+A falling din edge takes about 15 us to reach ddin_b at tt, and the first
+rising edge of rx_clk comes 0.555 of a period after release. That leaves about
+33% of a bit for drift in a run of zeros, not the 44% of the budget in the
+architecture. ``make run-length`` records the model's longest clean run
+against the ring's frequency error and the rate offset (``doc/run_length.rst``):
+at -1% ring error and exact rate the model is clean up to 28-bit runs and
+loses a bit at 32, and 24-bit runs pass at +-0.5% ring error with a +-0.5% rate
+offset.
+
+7.5 Reset of ycal in Icarus
+---------------------------
+
+ycal's reset is asserted on the falling edge of cal_en. With cal_en low from
+time 0 there is no edge, so ycal stayed unknown until the first ref_clk edge.
+The benches now start every input at x and drive it at 1 ns, so cal_en falls
+from x to 0 as a real level-sensitive reset would act. A vddc cut in cal_tb
+forces ycal's registers to x; Icarus could not force an enum-typed state
+register, so the states are plain constants. With a synchronous reset in
+place of the asynchronous one, reset_tb counts 11 unknown outputs.
+
+7.6 Count quantisation in the calibration bench
+-----------------------------------------------
+
+With a trial fit the search ended one code low, where the model's count at
+that code was 1249.3: a real window counts 1249 or 1250 edges depending on
+the phase of the ring against the window. cal_tb therefore also accepts a code
+within one count of 1250 on either side of the boundary. With the fitted models
+of the three corners the search ends exactly at the expected code (108, 159
+and 59).
+
+7.7 ycal's timeouts
+-------------------
+
+The ref_clk watchdog counts ring cycles between changes of a heartbeat, bit 4
+of the window counter. A bit that toggles every ref_clk period can alias to a
+constant at some ring frequencies. The dead-ring limit is 255 ref_clk periods
+(about 7.8 ms) without a count-ready answer, and the stopped-ref_clk limit is
+63 ring cycles without a heartbeat.

@@ -11,7 +11,8 @@ names the run. A field {{BENCH/WHERE:FIGURE}} takes the figure that the run of
 BENCH at WHERE printed (WHERE as the run folder is named, for example tt or
 slow_rate_ppm_5000), {{BENCH/WHERE:FIGURE:.2f}} also gives its format, and
 {{commit}} the run's name. WHERE may hold a * over several runs, with min,
-max or range as a fourth part. {{table:characteristics}} is the table of every
+max or range as a fourth part, and a fifth part scales the figure (for example
+-1e9 from amperes drawn to nanoamperes). {{table:characteristics}} is the table of every
 row of the sign-off, built from the run's values.csv and the rows of
 signoff/yamgate.toml and its locked limits. A field without a figure is an
 error. The same table, in Markdown, replaces the lines between the results
@@ -96,12 +97,13 @@ def fill(text, figures, commit):
         if field == "commit":
             return commit
         parts = field.split(":")
-        if len(parts) not in (2, 3, 4):
-            raise ValueError(f"field {field!r} is not BENCH/WHERE:FIGURE[:FORMAT[:SPAN]]")
+        if len(parts) not in (2, 3, 4, 5):
+            raise ValueError(f"field {field!r} is not BENCH/WHERE:FIGURE[:FORMAT[:SPAN[:SCALE]]]")
         run, name = parts[0], parts[1]
         style = parts[2] if len(parts) > 2 and parts[2] else ".4g"
-        span = parts[3] if len(parts) == 4 else None
-        values = [figures[key][name] for key in sorted(figures)
+        span = parts[3] if len(parts) > 3 and parts[3] else None
+        scale = float(parts[4]) if len(parts) == 5 else 1.0
+        values = [scale * figures[key][name] for key in sorted(figures)
                   if fnmatch.fnmatchcase(key, run) and name in figures[key]]
         if not values:
             raise MissingFigure(f"no figure {name} in run {run}")

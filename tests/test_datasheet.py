@@ -107,3 +107,13 @@ def test_release_stop_time_is_read_with_its_scale():
     assert plots.spice_value("0.1u", {}) == pytest.approx(1e-7)
     with pytest.raises(ValueError):
         plots.spice_value("{tstart + 2.3m}", {"tpd": 100e-6})
+
+
+def test_scale_turns_amperes_drawn_into_nanoamperes(tmp_path):
+    folder = tmp_path / "standby" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("analog_a = -5.2762e-08\n")
+    figures = make_datasheet.collect(tmp_path)
+    assert make_datasheet.fill("{{standby/tt:analog_a:.1f::-1e9}}", figures, "") == "52.8"
+    with pytest.raises(ValueError):
+        make_datasheet.fill("{{standby/tt:analog_a:.1f::nano}}", figures, "")

@@ -27,8 +27,8 @@ def test_drift_rejects_bad_input():
 
 
 def test_longest_run_known_answer():
-    # 1.4% a bit: (44 - 3) / 1.4 = 29.3, so 30 bits
-    assert drift.longest_run(1.4) == 30
-    assert drift.longest_run(-1.4) == 30
-    assert drift.longest_run(2.8) == 15
+    # 1.4% a bit: (33 - 3) / 1.4 = 21.4, so 22 bits
+    assert drift.longest_run(1.4) == 22
+    assert drift.longest_run(-1.4) == 22
+    assert drift.longest_run(2.8) == 11
     assert drift.longest_run(0) == math.inf
