@@ -162,17 +162,42 @@ a reviewer who had no part in it. The table gives the findings and their state.
 |     |          |                                             | transients that hold it above the 150 CPU-  |                                          |
 |     |          |                                             | minute budget.                              |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
-| R16 | serious  | ref_clk floats with vddc cut but drives the | Not built yet: ref_clk meets a gate with    | pending item ref_clk_gate                |
-|     |          | clock inverter of ytrim's lgcp directly: 65 | cal_en first.                               |                                          |
-|     |          | nA at 0.3 V, 13 uA at 0.6 V.                |                                             |                                          |
+| R16 | serious  | ref_clk floats with vddc cut but drives the | ref_clk meets cal_en in a nand2_1 whose off | ytrim deck (ref_float_na, held_code row) |
+|     |          | clock inverter of ytrim's lgcp directly: 65 | cal_en device is in series with it, then an | and standby deck with ref_clk at mid-    |
+|     |          | nA at 0.3 V, 13 uA at 0.6 V.                | inverter, ahead of the clock gate. With     | rail through 10 MOhm                     |
+|     |          |                                             | ref_clk at mid-rail through 10 MOhm ytrim   |                                          |
+|     |          |                                             | draws 7.6 nA at tt (13.3 uA before).        |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
-| R17 | serious  | No bench simulates the searched code's path | Not built yet: rst_n loads code 109, and    | pending item ytrim_reset                 |
-|     |          | through ytrim, and the held latches come up | the ytrim deck joins the sign-off.          |                                          |
-|     |          | unknown.                                    |                                             |                                          |
+| R17 | serious  | No bench simulates the searched code's path | rst_n loads code 109 into latches with      | held_code (ytrim deck, every corner),    |
+|     |          | through ytrim, and the held latches come up | reset (bits that are 1 in 109 store their   | cal_bench, cal_reset                     |
+|     |          | unknown.                                    | complement) and clears the sampler. The     |                                          |
+|     |          |                                             | ytrim deck drives code 0x2B through the     |                                          |
+|     |          |                                             | yamgate_rx ports (a reversed bus gave 88    |                                          |
+|     |          |                                             | failures in a trial); cal_tb runs ycal      |                                          |
+|     |          |                                             | with ytrim's cells around the model.        |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | R18 | serious  | Under a layout fault only labelled nets can | gate, o1 to o3, ddly, din_b, vbn and vbp    | stage_match, stage_match_mismatch,       |
 |     |          | be probed, and first_edge cannot see node   | are labelled on metal. signoff/ycore.toml   | planted fault ycore_ddly_edge_strap      |
 |     |          | capacitance because the calibration re-     | holds stage_match, the delay stage against  |                                          |
 |     |          | trims the period.                           | ring stage 1 at a fixed bias, and the       |                                          |
 |     |          |                                             | planted ddly strap fault aims at it.        |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+
+5. Findings from the drift record
+=================================
+
+The drift record (``make drift``) ran the ring at a fixed code near 10 kHz at
+each corner with the supply and the temperature moved. The table gives the
+finding and its state.
+
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| #   | Severity | Failing case                                | Fix or state                                | Covered by                               |
++=====+==========+=============================================+=============================================+==========================================+
+| R20 | serious  | A code trimmed once drifts with the         | Not repaired: a reference whose current has | doc/drift.rst, datasheet Section 7;      |
+|     |          | conditions: the ring runs 3.6 to 3.8%       | a flat temperature coefficient, and a ring  | pending item temperature_drift           |
+|     |          | faster per 10 K and 0.7 to 1.0% slower per  | swing that does not follow the supply, are  |                                          |
+|     |          | 10 mV, because the reference current is     | not built. The datasheet states the drift   |                                          |
+|     |          | PTAT and the ring swing follows the supply. | and the longest run that it allows.         |                                          |
+|     |          | A 12-bit run holds for only about 3.5 K or  |                                             |                                          |
+|     |          | 15 to 20 mV of change after the trim.       |                                             |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
