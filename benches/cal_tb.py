@@ -31,7 +31,8 @@ def main():
     try:
         ytrim = icarus.ytrim_verilog(workdir)
         sources = [icarus.ROOT / "benches" / "cal_tb.sv", icarus.ROOT / "rtl" / "ycal.sv",
-                   icarus.MODEL, ytrim] + icarus.CELL_MODELS
+                   icarus.MODEL, icarus.ROOT / "benches" / "ytrim_bus.sv",
+                   ytrim] + icarus.CELL_MODELS
         binary = icarus.compile_bench(sources, workdir, "cal_tb")
         with ThreadPoolExecutor(max_workers=2) as pool:
             logs = dict(zip(CORNERS, pool.map(run, CORNERS)))
