@@ -262,6 +262,47 @@ stay.
 ``meas`` results disappeared after ``linearize``, which switches to a new
 plot. The idle current is now computed and printed before ``linearize``.
 
+4.3 Held code with reset and the ref_clk gate
+---------------------------------------------
+
+rst_n loads code 109 through latches with reset. A bit that is 1 in 109
+(bits 0, 2, 3, 5 and 6) takes its input through an inverter into an
+``sg13g2_dlhr_1`` and drives trim_out from Q_N; the other bits use
+``sg13g2_dlhrq_1``. rst_n also clears the rx_data sampler, whose reset was
+tied high, so rx_data reads high after reset (it comes from Q_N). ref_clk now
+meets cal_en in an ``sg13g2_nand2_1`` and an inverter ahead of the clock gate.
+With ref_clk at mid-rail through 10 MOhm and cal_en low, ytrim alone drew
+13.3 uA at tt and 39.1 uA at fast before and draws 7.57 nA and 249 nA now.
+ytrim's own leakage rose from 6.6 to 7.6 nA at tt with ref_clk held low, and
+the always-on logic leaks 33.2 nA at 70 C in power-down (29.1 nA before). A
+ref_clk pulse that overlaps a cal_en edge is now cut short; ycal is in reset
+at those moments, so the ytrim deck moves cal_en only while ref_clk is low.
+
+4.4 ytrim deck through the top level
+------------------------------------
+
+The ytrim deck runs ``yamgate_rx`` with pd high. Its first version applied the
+current check to vectors of the plot from before ``linearize``, so the check
+never ran ("vector extra_na is not available"); it now linearises first, with
+i(vvddd) among the vectors. It cost about 8 CPU-minutes at tt with 36 ref_clk
+pulses and runs about 4 with 9. At a 0.1 us step cap the slow run stopped with
+"timestep too small" on node pd at a ref_clk edge at 36.5 us; at 50 ns all
+three corners pass. A trial with the cal_code bus reversed inside
+``yamgate_rx`` gave 88 failures at fast.
+
+4.5 ycal's gate-level netlist
+-----------------------------
+
+Yosys's ``check -assert`` first reported every output as undriven, because the
+kit's cells were unknown to it; the synthesis script reads the typical Liberty
+with ``read_liberty -lib``. The first macro run stopped in ycal's idle deck on
+"unknown subckt sg13g2_and3_1": the sign-off netlist holds only the cells of
+the listed blocks, so that deck includes the kit's whole cell netlist. ycal
+synthesises to 287 cells (80 ``dfrbpq_1``) on 5813 um2 and idles at 48.5 nA at
+tt, 3.8 nA at slow and 1.48 uA at fast and 70 C (30 us transient after the vddc
+ramp, held in reset). Its cost is set by the supply ramp's points, about 100 s
+at tt; a 0.2 us ramp did not shorten it.
+
 5. Benches
 ==========
 
@@ -532,3 +573,40 @@ of the window counter. A bit that toggles every ref_clk period can alias to a
 constant at some ring frequencies. The dead-ring limit is 255 ref_clk periods
 (about 7.8 ms) without a count-ready answer, and the stopped-ref_clk limit is
 63 ring cycles without a heartbeat.
+
+7.8 Receive benches on the model's code
+---------------------------------------
+
+The macro and edge benches take their code from the model's calibration at
+their own corner in place of the transistor trim search, which ran the ring
+at the reset code and its neighbours. Each run now pays about 6 minutes of
+characterisation and two free-running runs (at 109 and at the code, for the
+transistor errors before and after trim), about 3 CPU-minutes more than the
+search's four runs. At tt, slow and fast the model's search ends at 108, 159
+and 59, the codes that the transistor search found.
+
+8. Jitter and drift
+===================
+
+8.1 Jitter deck
+---------------
+
+ngspice's ``noise`` needs an AC value on its input source, and its control
+language has no ``sum`` of a vector, so the window integral is a mean times
+the length. Variables do not cross plots, so each step keeps its results in
+string variables. The estimate weights the short-circuit noise current of the
+charging path, at its operating point with the output held at mid-rail, by the
+window of one stage delay from 0.1 Hz up; flicker noise dominates it, since
+shot noise alone (2qI at 20 nA) gives about 12 ns an edge against the 58 ns
+found at tt.
+
+8.2 Drift of a fixed code
+-------------------------
+
+``make drift`` ran the ring at a fixed code near 10 kHz with the supply and the
+temperature moved. The frequency rises 3.6 to 3.8% per 10 K, because the beta
+multiplier's current is PTAT (U_T rises and rhigh falls with temperature), and
+falls 0.7 to 1.0% per 10 mV, because the starving current does not follow the
+supply while the swing does. A code trimmed once therefore holds a 12-bit run
+over only about 3.5 K or 15 to 20 mV. The specification has no row on it; the
+finding is R20 of the design review and is not repaired.
