@@ -521,11 +521,11 @@ def samples_of(output):
     return samples
 
 
-def packet(run, lead=(1, 0, 1, 0, 1, 0), tail=(1, 0, 1, 1, 0, 0, 1, 0, 1)):
+def packet(run, head=(1, 0, 1, 0, 1, 0), tail=(1, 0, 1, 1, 0, 0, 1, 0, 1)):
     """A packet holding a run of ones and then a run of zeros, each exactly run long."""
-    if lead[-1] != 0 or tail[0] != 1:
-        raise ValueError("lead must end in 0 and tail start with 1")
-    return list(lead) + [1] * run + [0] * run + list(tail)
+    if head[-1] != 0 or tail[0] != 1:
+        raise ValueError("head must end in 0 and tail start with 1")
+    return list(head) + [1] * run + [0] * run + list(tail)
 
 
 def receive_samples(fit_path, code, bits, workdir, rate_ppm=0.0, name="model_packet"):
