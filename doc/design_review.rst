@@ -156,11 +156,14 @@ a reviewer who had no part in it. The table gives the findings and their state.
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | #   | Severity | Failing case                                | Fix or state                                | Covered by                               |
 +=====+==========+=============================================+=============================================+==========================================+
-| R15 | blocking | The sign-off was near 250 CPU-minutes in    | As R11. The clean-clone CI run of d5f4448   | CI wall time and sign-off CPU time in    |
-|     |          | full, over the 120-minute CI limit on two   | took 427 CPU-minutes and 3551 s on 8 cores; | the README; pending item cpu_budget      |
-|     |          | cores.                                      | the README states both and the nine receive |                                          |
-|     |          |                                             | transients that hold it above the 150 CPU-  |                                          |
-|     |          |                                             | minute budget.                              |                                          |
+| R15 | blocking | The sign-off was near 250 CPU-minutes in    | Not met. The clean-clone CI run of f317ff1, | CI wall time and sign-off CPU time in    |
+|     |          | full, over the 120-minute CI limit on two   | with the model, the logic, the flow and the | the README; pending item cpu_budget      |
+|     |          | cores.                                      | ytrim deck, took 594 CPU-minutes and 5406 s |                                          |
+|     |          |                                             | on 8 cores; the README states both and the  |                                          |
+|     |          |                                             | nine receive transients that hold it above  |                                          |
+|     |          |                                             | the 150 CPU-minute budget. A characterisa-  |                                          |
+|     |          |                                             | tion costs about 6 CPU-minutes, four short  |                                          |
+|     |          |                                             | core runs as planned.                       |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | R16 | serious  | ref_clk floats with vddc cut but drives the | ref_clk meets cal_en in a nand2_1 whose off | ytrim deck (ref_float_na, held_code row) |
 |     |          | clock inverter of ytrim's lgcp directly: 65 | cal_en device is in series with it, then an | and standby deck with ref_clk at mid-    |

@@ -58,7 +58,9 @@ SOURCES = {
 }
 
 FIELD = re.compile(r"\{\{([^{}]+)\}\}")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
+# a printed figure, or an average measure with its interval
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)"
+                    r"(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$", re.MULTILINE)
 LOGS = ("command.log", "run.log")
 
 

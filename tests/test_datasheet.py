@@ -23,7 +23,8 @@ def runs(tmp_path):
     deck = tmp_path / "pdrel" / "tt"
     deck.mkdir(parents=True)
     (deck / "run.log").write_text("dac_error_pct       =  2.40845e-02\n"
-                                  "edge1               =   4.19938e-04 at= 1\n")
+                                  "edge1               =   4.19938e-04 at= 1\n"
+                                  "analog_a            =  -5.276160e-08 from=  4.0e-04 to=  5.0e-04\n")
     return tmp_path
 
 
@@ -38,6 +39,7 @@ def test_lines_with_more_than_a_number_are_not_figures(runs):
     figures = make_datasheet.collect(runs)
     assert "note" not in figures["macro/slow_rate_ppm_5000"]
     assert "edge1" not in figures["pdrel/tt"]
+    assert figures["pdrel/tt"]["analog_a"] == pytest.approx(-5.27616e-08)
 
 
 def test_missing_figure_fails(runs):
