@@ -220,7 +220,7 @@ def test_model_frequency_follows_its_law(tmp_path):
     fit = synthetic_fit()
     path = tmp_path / "fit.txt"
     model.write_fit(fit, path, "a test")
-    output = model.icarus([model.MODEL_SOURCE, model.PACKET_BENCH], tmp_path, "free",
+    output = model.run_icarus([model.MODEL_SOURCE, model.PACKET_BENCH], tmp_path, "free",
                           [f"+model={path}", "+code=200", "+bit_ns=100000", "+bits=0"])
     edges = np.array([time for time, _ in model.samples_of(output)])
     assert 1.0 / np.median(np.diff(edges)) == pytest.approx(fit.frequency(200), rel=1e-6)

@@ -18,10 +18,11 @@ FITS = ROOT / "model" / "fit"
 # Icarus notes every conditional timing path of the kit's cells that it
 # skips. The cells run without delays, so the notes are left out of the log.
 IGNORED = re.compile(r"sorry: ifnone with an edge-sensitive path is not supported")
-FATAL = re.compile(r"^\s*(FATAL|ERROR)\b|\$fatal", re.IGNORECASE)
+FATAL = re.compile(r"^\s*(FATAL|ERROR)\b|\$fatal|: error:", re.IGNORECASE)
+TIMEOUT_S = 600
 
 
-class BenchError(RuntimeError):
+class BenchError(sim.SimulationError):
     pass
 
 
@@ -40,14 +41,18 @@ def ytrim_verilog(workdir):
     return output
 
 
-def compile_bench(sources, workdir, name):
+def compile_bench(sources, workdir, name, timeout=TIMEOUT_S):
     """Compile the sources into one vvp file; fails on any compile error."""
     for source in sources:
         if not Path(source).exists():
             raise BenchError(f"missing source {source}")
     output = Path(workdir) / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-o", str(output)] + [str(source) for source in sources]
-    result = subprocess.run(command, cwd=workdir, capture_output=True, text=True)
+    try:
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise BenchError(f"{name}: iverilog did not finish in {timeout} s") from exc
     text = "\n".join(line for line in (result.stdout + result.stderr).splitlines()
                      if not IGNORED.search(line))
     (Path(workdir) / f"{name}.compile.log").write_text(text + "\n")
@@ -60,7 +65,7 @@ def compile_bench(sources, workdir, name):
 # Running
 # ------------------------------------------------------------------------------
 
-def run_bench(binary, arguments, workdir, name, timeout=600):
+def run_bench(binary, arguments, workdir, name, timeout=TIMEOUT_S):
     """Run one compiled bench and return its log; fails on an error or a fatal."""
     command = ["vvp", "-n", str(binary)] + list(arguments)
     try:

@@ -3,13 +3,12 @@
 # ==============================================================================
 
 import math
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from yamgate import bench, measure, sim
+from yamgate import bench, icarus, measure, sim
 
 CODES = 256
 NANOAMP = 1e-9
@@ -457,44 +456,24 @@ def characterise(setup, log=print):
 # Icarus runs
 # ------------------------------------------------------------------------------
 
-MODEL_SOURCE = sim.ROOT / "model" / "yamgate_model.sv"
+MODEL_SOURCE = icarus.MODEL
 SEARCH_BENCH = sim.ROOT / "model" / "search_tb.sv"
 PACKET_BENCH = sim.ROOT / "model" / "packet_tb.sv"
 YCAL_SOURCE = sim.ROOT / "rtl" / "ycal.sv"
-ICARUS_TIMEOUT_S = 600
 
 
-def icarus(sources, workdir, name, plusargs):
+def run_icarus(sources, workdir, name, plusargs):
     """Compile and run one Icarus bench; its printed lines come back."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    for source in sources:
-        if not Path(source).is_file():
-            raise sim.SimulationError(f"{source}: not found")
-    binary = workdir / f"{name}.vvp"
-    steps = (["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources],
-             ["vvp", "-n", str(binary)] + list(plusargs))
-    output = ""
-    for command in steps:
-        try:
-            result = subprocess.run(command, cwd=workdir, capture_output=True, text=True,
-                                    timeout=ICARUS_TIMEOUT_S)
-        except (OSError, subprocess.TimeoutExpired) as exc:
-            raise sim.SimulationError(f"{command[0]}: {exc}") from exc
-        output = result.stdout + result.stderr
-        (workdir / f"{name}.{command[0]}.log").write_text(output)
-        bad = [line for line in output.splitlines()
-               if line.startswith(("FATAL", "ERROR")) or ": error:" in line]
-        if result.returncode != 0 or bad:
-            detail = "; ".join(bad[:3]) or f"exit code {result.returncode}"
-            raise sim.SimulationError(f"{name}: {command[0]}: {detail}")
-    return output
+    binary = icarus.compile_bench(sources, workdir, name)
+    return icarus.run_bench(binary, plusargs, workdir, name)
 
 
 def search(fit_path, workdir, ycal=YCAL_SOURCE):
     """ycal's search against the model: the final code and the model's
     free-running frequency there, as the bench measured it."""
-    output = icarus([ycal, MODEL_SOURCE, SEARCH_BENCH], workdir, "model_search",
+    output = run_icarus([ycal, MODEL_SOURCE, SEARCH_BENCH], workdir, "model_search",
                     [f"+model={fit_path}"])
     found = sim.figures(output)
     if "search_code" not in found or "model_hz" not in found:
@@ -531,7 +510,7 @@ def packet(run, head=(1, 0, 1, 0, 1, 0), tail=(1, 0, 1, 1, 0, 0, 1, 0, 1)):
 def receive_samples(fit_path, code, bits, workdir, rate_ppm=0.0, name="model_packet"):
     """The sampler's (time, bit) pairs for a pattern sent through the model."""
     bit_time = 1.0 / (bench.TARGET_HZ * (1.0 + rate_ppm * 1e-6))
-    output = icarus([MODEL_SOURCE, PACKET_BENCH], workdir, name,
+    output = run_icarus([MODEL_SOURCE, PACKET_BENCH], workdir, name,
                     [f"+model={fit_path}", f"+code={code}", f"+bit_ns={bit_time * 1e9:.6f}",
                      "+bits=" + "".join(str(bit) for bit in bits)])
     return samples_of(output)
