@@ -84,9 +84,11 @@ The table comes from the clean-clone CI run of commit f317ff1
 (`env HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-21), which ended in
 SIGNOFF PASS for `signoff/yamgate.toml` and for `signoff/ycore.toml`, with
 every planted fault caught. The commits after it change the documents, the
-pending list and the datasheet's figure filler, and rename one keyword
-argument of `model.packet` (its lead-in bits are now its head); the unit tests
-ran on them, the sign-off did not. Stretch rows gate nothing:
+pending list and the datasheet's figure filler, rename one keyword
+argument of `model.packet` (its lead-in bits are now its head), and route the
+model's Icarus runs through the logic benches' helper (`yamgate/icarus.py`);
+the unit tests, the logic benches and the model's search at the three fits
+(codes 108, 159 and 59, as in the run) ran on them, the sign-off did not. Stretch rows gate nothing:
 standby_power misses its 60 nW, and the others state their figures. The
 jitter row is an estimate from .noise, because ngspice has no periodic noise
 analysis.
