@@ -27,16 +27,16 @@ def main():
     starts = [0.0] + [bench.START_S + index * bit_time for index in range(len(LEVELS) - 1)]
     stop = starts[-1] + bit_time
     raw = setup.workdir / "edge.raw"
-    saves = ["v(din)", "v(rx_clk)", "v(x1.ddin_b)", "v(x1.xcore.gate)"]
-    deck = bench.macro_deck(setup, code, bench.data_points(LEVELS, starts, setup.vdd),
-                            stop, raw, saves, f"first edge at code {code}")
+    saves = ["v(din)", "v(rx_clk)", "v(ddin_b)", "v(xcore.gate)"]
+    deck = bench.receive_deck(setup, code, bench.data_points(LEVELS, starts, setup.vdd),
+                              stop, raw, saves, f"first edge at code {code}")
     sim.run(deck, setup.workdir, name="edge", timeout=bench.RECEIVE_TIMEOUT_S)
     data = sim.read_raw(raw)
     time = data["time"]
 
     # rx_clk must stay low while the ring is held, once the reset has ended a
     # high phase through the square-up chain
-    violations = measure.high_while_low(time, data["v(rx_clk)"], data["v(x1.xcore.gate)"],
+    violations = measure.high_while_low(time, data["v(rx_clk)"], data["v(xcore.gate)"],
                                         setup.vdd, grace=RESET_GRACE_S)
     if violations:
         start, stop = violations[0]
@@ -46,27 +46,28 @@ def main():
     clock = measure.crossings(time, data["v(rx_clk)"], setup.vdd / 2, "rise", "rx_clk")
     edges = []
     for edge in ("rise", "fall"):
-        found = measure.crossings(time, data["v(x1.ddin_b)"], setup.vdd / 2, edge, "ddin_b")
+        found = measure.crossings(time, data["v(ddin_b)"], setup.vdd / 2, edge, "ddin_b")
         edges += [(moment, edge) for moment in found if moment > bench.START_S]
     edges.sort()
+    # each first edge against the centre of the delayed bit it samples
     errors = measure.first_edge_errors(clock, [moment for moment, _ in edges], bit_time)
     worst = {}
     for edge in ("rise", "fall"):
         chosen = [error for error, (_, kind) in zip(errors, edges) if kind == edge]
         if not chosen:
             raise SystemExit(f"no {edge} of ddin_b after the start")
-        worst[edge] = max(chosen)
-    # ddin_b falls after a rising din edge
+        worst[edge] = measure.worst_signed(chosen)
+    # ddin_b falls after a rising din edge; signed, positive is late
     print(f"error_din_rise_pct = {worst['fall']:.3f}")
     print(f"error_din_fall_pct = {worst['rise']:.3f}")
-    print(f"error_max_pct = {max(worst.values()):.3f}")
+    print(f"error_max_pct = {max(abs(value) for value in worst.values()):.3f}")
 
     # delay of each din polarity, rx_clk duty cycle
-    delays = bench.din_delays(time, data["v(din)"], time, data["v(x1.ddin_b)"], setup.vdd)
+    delays = bench.din_delays(time, data["v(din)"], time, data["v(ddin_b)"], setup.vdd)
     print(f"delay_din_rise_us = {delays['rise'] * 1e6:.3f}")
     print(f"delay_din_fall_us = {delays['fall'] * 1e6:.3f}")
     falls = measure.crossings(time, data["v(rx_clk)"], setup.vdd / 2, "fall", "rx_clk")
-    resets = measure.crossings(time, data["v(x1.xcore.gate)"], setup.vdd / 2, "fall", "gate")
+    resets = measure.crossings(time, data["v(xcore.gate)"], setup.vdd / 2, "fall", "gate")
     duty = measure.duty_cycle_pct(clock[clock > bench.START_S], falls, resets)
     print(f"duty_pct = {duty:.2f}")
 

@@ -202,13 +202,38 @@ def test_sampled_bits_marks_undecided_level():
 # ------------------------------------------------------------------------------
 
 def test_first_edge_errors_known_offsets():
+    # runs of two bits: centres half a bit after each edge, one early, one late
     data_edges = [100e-6, 300e-6]
     clock_edges = [150e-6 + 3e-6, 250e-6, 350e-6 - 7e-6, 450e-6]
-    assert measure.first_edge_errors(clock_edges, data_edges, BIT_TIME) == pytest.approx([3.0, 7.0])
-    # the worst is the same whichever edge carries it
-    swapped = [150e-6 + 7e-6, 250e-6, 350e-6 - 3e-6, 450e-6]
-    assert max(measure.first_edge_errors(swapped, data_edges, BIT_TIME)) == pytest.approx(7.0)
-    assert max(measure.first_edge_errors(clock_edges, data_edges, BIT_TIME)) == pytest.approx(7.0)
+    assert measure.first_edge_errors(clock_edges, data_edges, BIT_TIME) == pytest.approx([3.0, -7.0])
+    # the worst is the same whichever edge carries it, and keeps its sign
+    swapped = [150e-6 - 7e-6, 250e-6, 350e-6 + 3e-6, 450e-6]
+    assert measure.worst_signed(measure.first_edge_errors(swapped, data_edges, BIT_TIME)) == pytest.approx(-7.0)
+    assert measure.worst_signed(measure.first_edge_errors(clock_edges, data_edges, BIT_TIME)) == pytest.approx(-7.0)
+
+
+def test_first_edge_one_bit_run_centre_between_its_edges():
+    # a one-bit run shortened to 90 us by unequal delays: its centre lies
+    # 45 us after its start, so a clock 50 us after the start is 5% late
+    data_edges = [100e-6, 190e-6, 400e-6]
+    clock_edges = [150e-6, 240e-6, 290e-6, 450e-6]
+    errors = measure.first_edge_errors(clock_edges, data_edges, BIT_TIME)
+    assert errors == pytest.approx([5.0, 0.0, 0.0])
+    # the same run stretched to 110 us: the clock 50 us after its start is 5% early
+    stretched = measure.first_edge_errors([150e-6, 260e-6, 310e-6, 450e-6],
+                                          [100e-6, 210e-6, 400e-6], BIT_TIME)
+    assert stretched == pytest.approx([-5.0, 0.0, 0.0])
+
+
+def test_first_edge_bit_centres_by_run_length():
+    edges, centres = measure.bit_centres([300e-6, 100e-6, 190e-6], BIT_TIME)
+    assert edges == pytest.approx([100e-6, 190e-6, 300e-6])
+    # a one-bit run of 90 us, one of 110 us, then the last edge
+    assert centres == pytest.approx([145e-6, 245e-6, 350e-6])
+    with pytest.raises(MeasurementError):
+        measure.bit_centres([100e-6], 0.0)
+    with pytest.raises(MeasurementError):
+        measure.bit_centres([100e-6, float("nan")], BIT_TIME)
 
 
 def test_first_edge_full_period_late_is_caught():
@@ -221,6 +246,17 @@ def test_first_edge_missing_clock_is_100_percent():
     assert measure.first_edge_errors([], [100e-6], BIT_TIME) == [100.0]
     with pytest.raises(MeasurementError):
         measure.first_edge_errors([1e-4], [], BIT_TIME)
+
+
+def test_worst_signed_picks_magnitude_in_both_orders():
+    assert measure.worst_signed([2.0, -6.0, 5.0]) == -6.0
+    assert measure.worst_signed([5.0, -6.0, 2.0][::-1]) == -6.0
+    assert measure.worst_signed([-2.0, 6.0]) == 6.0
+    assert measure.worst_signed([6.0, -2.0]) == 6.0
+    with pytest.raises(MeasurementError):
+        measure.worst_signed([])
+    with pytest.raises(MeasurementError):
+        measure.worst_signed(["garbled"])
 
 
 def reset_case(clock_high_from, clock_high_to):

@@ -223,29 +223,58 @@ def duty_cycle_pct(rises, falls, resets=()):
     return 100.0 * high / period
 
 
+def bit_centres(data_edges, bit_time):
+    """Centre of the delayed bit that starts at each data edge.
+
+    A run of one bit ends at the next data edge, and the bit's centre is the
+    midpoint of its two edges, because the delay differs by polarity and
+    shortens or stretches it. A longer run, or the last edge, has its centre
+    half a bit after its start edge.
+    """
+    data_edges = edge_times(data_edges, "first edge: data edges")
+    if data_edges.size == 0:
+        raise MeasurementError("first edge: no data edge")
+    if not bit_time > 0:
+        raise MeasurementError("first edge: bit time must be positive")
+    centres = data_edges + bit_time / 2
+    runs = np.diff(data_edges) / bit_time
+    single = np.nonzero(runs < 1.5)[0]
+    centres[single] = 0.5 * (data_edges[single] + data_edges[single + 1])
+    return data_edges, centres
+
+
 def first_edge_errors(clock_edges, data_edges, bit_time):
-    """Distance of the first clock edge after each delayed data edge from the
-    delayed bit's centre, in percent of a bit, one figure for each data edge.
+    """Signed distance of the first clock edge after each delayed data edge
+    from the centre of the bit it samples, in percent of a bit, one figure for
+    each data edge; positive is late.
 
     A data edge with no clock edge before the next data edge (or the end)
     gives 100%.
     """
-    clock_edges = np.sort(np.asarray(clock_edges, dtype=float))
-    data_edges = np.sort(np.asarray(data_edges, dtype=float))
-    if data_edges.size == 0:
-        raise MeasurementError("first edge: no data edge")
-    if bit_time <= 0:
-        raise MeasurementError("first edge: bit time must be positive")
+    clock_edges = edge_times(clock_edges, "first edge: clock edges")
+    data_edges, centres = bit_centres(data_edges, bit_time)
     errors = []
-    for index, edge in enumerate(data_edges):
+    for index, (edge, centre) in enumerate(zip(data_edges, centres)):
         limit = data_edges[index + 1] if index + 1 < data_edges.size else np.inf
         after = clock_edges[(clock_edges > edge) & (clock_edges < limit)]
         if after.size == 0:
             errors.append(100.0)
             continue
-        centre = edge + bit_time / 2
-        errors.append(100.0 * abs(after[0] - centre) / bit_time)
+        errors.append(100.0 * (after[0] - centre) / bit_time)
     return errors
+
+
+def worst_signed(errors):
+    """The error of largest magnitude, with its sign."""
+    try:
+        errors = np.asarray(errors, dtype=float).ravel()
+    except (TypeError, ValueError) as exc:
+        raise MeasurementError("worst error: not numeric") from exc
+    if errors.size == 0:
+        raise MeasurementError("worst error: no error given")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("worst error: holds NaN or infinity")
+    return float(errors[np.argmax(np.abs(errors))])
 
 
 def high_while_low(time, clock, gate, vdd, grace=0.0):
