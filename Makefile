@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: setup signoff test unit build tables sizes crossed drift layout logic flow model-fit \
-        run-length synth ytrim_verilog
+        run-length synth ytrim_verilog macro-whole
 
 # ------------------------------------------------------------------------------
 # Set-up: the Python packages the project imports (make, patch, ngspice,
@@ -87,6 +87,13 @@ crossed: layout
 drift: layout
 	signoff extract signoff/ycore.toml ycore
 	$(PYTHON) -m benches.drift
+
+# ------------------------------------------------------------------------------
+# Whole receiver with every held-code cell, outside the sign-off
+# ------------------------------------------------------------------------------
+macro-whole: layout synth
+	signoff extract signoff/ycore.toml ycore
+	$(PYTHON) -m benches.macro --whole 5000 | tee build/macro_whole.txt
 
 # ------------------------------------------------------------------------------
 # Calibration logic

@@ -204,3 +204,44 @@ finding and its state.
 |     |          | A 12-bit run holds for only about 3.5 K or  |                                             |                                          |
 |     |          | 15 to 20 mV of change after the trim.       |                                             |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+
+6. Findings on the built specification
+======================================
+
+The built specification was reviewed from its netlists, benches, layout, model
+and logic, and from the waveforms of the clean-clone CI run of 84b18e9. The
+table gives each finding with its fix and the bench, row or test that covers
+it.
+
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| #   | Severity | Failing case                                | Fix                                         | Covered by                               |
++=====+==========+=============================================+=============================================+==========================================+
+| R21 | serious  | first_edge judged every first edge against  | Each first edge is judged against the       | first_edge (edge bench, every corner);   |
+|     |          | its start edge plus half a bit, but the din | centre of the delayed bit it samples: the   | unit tests of measure.first_edge_errors  |
+|     |          | to ddin_b delay differed by polarity (9.0   | midpoint of its two ddin_b edges for a      | with runs shortened and stretched by     |
+|     |          | and 16.3 us at tt, 7.9 and 18.6 us at       | one-bit run. The bench prints the signed    | unequal delays, in both orders           |
+|     |          | fast), so a one-bit zero at fast was        | error of each polarity. The delay path is   |                                          |
+|     |          | sampled 11.5% from its own centre while     | balanced in ysquare (see the datasheet for  |                                          |
+|     |          | the bench printed 6.2%.                     | both delays and the duty cycle).            |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R22 | minor    | cal_en falling in the ref_clk period in     | The latch input select lags the strobe, so  | cal_bench (case with cal_en low inside   |
+|     |          | which cal_load is high closed the strobe,   | the held latches close before their input   | LOAD); held_code                         |
+|     |          | moved every latch input select and cleared  | moves; the SoC lowers cal_en only after     |                                          |
+|     |          | cal_code on one edge, so the held code      | cal_done or cal_timeout.                    |                                          |
+|     |          | could become a mixture.                     |                                             |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R23 | minor    | The datasheet's power-down row showed vddc  | The power-down row states vddc on, as run,  | pdcur bench; datasheet power table;      |
+|     |          | cut, but the pdcur deck kept vddc on and    | with ycal's leakage beside it; the receive  | macro bench (rx_power_nw and             |
+|     |          | measured no vddc current, and the power     | power is given at every corner with ycal    | rx_power_vddc_cut_nw at every corner)    |
+|     |          | table covered tt only.                      | idle and with vddc cut.                     |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R24 | serious  | The sign-off took 594 CPU-minutes, over     | The receive benches hold every analog block | README table of every bench's CPU time   |
+|     |          | CI's 120 minutes on a 2-core machine.       | with the sampler and the ring clock gate,   | from the clean-clone run; pending item   |
+|     |          | ytrim's static cells took 57% of a receive  | and the held code as ytrim's output levels; | cpu_budget while over 200                |
+|     |          | transient, and every receive run repeated   | the held path stays on transistors in the   |                                          |
+|     |          | a characterisation and two free-running     | ytrim deck and ytrim's static current is    |                                          |
+|     |          | runs.                                       | added to rx_power from its own transient.   |                                          |
+|     |          |                                             | The receive transient, the                  |                                          |
+|     |          |                                             | characterisations and the decks were cut,   |                                          |
+|     |          |                                             | each cut compared at the worst corner.      |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+

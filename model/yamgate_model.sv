@@ -29,6 +29,7 @@ module yamgate_model (
   real release_periods;
   real edge_bias_a;
   bit  loaded = 1'b0;
+  bit  ring_only = 1'b0;
 
   // ---------------------------------------------------------------------------
   // Parameter file
@@ -108,17 +109,23 @@ module yamgate_model (
     end
     $fclose(handle);
 
-    // completeness and sanity
-    if (scalar_seen != 255)
+    // completeness and sanity; a fit for the search alone has no edge times,
+    // and its ring is released half a period after gate rises
+    ring_only = (scalar_seen == 3);
+    if (scalar_seen != 255 && !ring_only)
       garbled($sformatf("keys missing (mask %b)", scalar_seen));
     if (dac_seen != 256)
       garbled($sformatf("%0d DAC codes, 256 expected", dac_seen));
-    if (!(square_s > 0.0 && delay_rise_s > square_s && delay_fall_s > square_s))
-      garbled("edge delays are not positive and ordered");
-    if (!(reset_s > 0.0 && edge_bias_a > 0.0))
-      garbled("reset time or edge bias not positive");
-    if (!(release_periods > 0.0 && release_periods < 1.0))
-      garbled("release is not within one period");
+    if (ring_only)
+      release_periods = 0.5;
+    else begin
+      if (!(square_s > 0.0 && delay_rise_s > square_s && delay_fall_s > square_s))
+        garbled("edge delays are not positive and ordered");
+      if (!(reset_s > 0.0 && edge_bias_a > 0.0))
+        garbled("reset time or edge bias not positive");
+      if (!(release_periods > 0.0 && release_periods < 1.0))
+        garbled("release is not within one period");
+    end
     if (!(ring_hz(dac_a[0]) > 100.0 && ring_hz(dac_a[255]) < 1e6))
       garbled("ring law gives no plausible frequency");
     loaded = 1'b1;
@@ -159,8 +166,15 @@ module yamgate_model (
 
   always @(din) begin
     wait (loaded);
-    din_b_core  <= #(scaled_ns(square_s)) ~din;
-    ddin_b_core <= #(scaled_ns(din ? delay_rise_s : delay_fall_s)) ~din;
+    // din settles at time zero; only a later edge is data
+    if (ring_only) begin
+      if ($realtime > 0)
+        garbled("a fit without edge times cannot receive data");
+    end
+    else begin
+      din_b_core  <= #(scaled_ns(square_s)) ~din;
+      ddin_b_core <= #(scaled_ns(din ? delay_rise_s : delay_fall_s)) ~din;
+    end
   end
 
   // the square-up chains hold their outputs low in power-down
@@ -198,6 +212,8 @@ module yamgate_model (
 
     // a reset ends a high phase through the clock square-up chain
     if (rx_clk !== 1'b0) begin
+      if (ring_only)
+        garbled("a fit without edge times cannot reset the ring");
       #(scaled_ns(reset_s));
       rx_clk = 1'b0;
     end

@@ -102,10 +102,11 @@ def test_din_delays_without_edges_fail():
 # ------------------------------------------------------------------------------
 
 def test_ring_stop_covers_the_counted_edges():
-    # settling edge and four periods after the first edge: 5.5 periods of a
+    # settling edge and two periods after the first edge: 3.5 periods of a
     # 100 us ring after the release
-    assert bench.ring_stop(100e-6) == pytest.approx(bench.RELEASE_S + 550e-6)
-    assert bench.ring_stop(200e-6) - bench.RELEASE_S == pytest.approx(1100e-6)
+    assert bench.RING_PERIODS == 2
+    assert bench.ring_stop(100e-6) == pytest.approx(bench.RELEASE_S + 350e-6)
+    assert bench.ring_stop(200e-6) - bench.RELEASE_S == pytest.approx(700e-6)
     with pytest.raises(ValueError):
         bench.ring_stop(0.0)
     with pytest.raises(ValueError):
@@ -147,6 +148,46 @@ def test_macro_deck_drives_the_receiver_ports(tmp_path):
         assert any(line.split()[1:4] == ["cal_low", name, "10000"] for line in deck.splitlines()
                    if line.startswith("Rcal"))
     assert "Vrst   rst_src   0  pwl(0 0 5e-06 0 5.01e-06 1.2)" in deck
+
+
+def test_receive_deck_holds_the_code_as_levels(tmp_path):
+    setup = bench.Setup(header="", netlist="", workdir=tmp_path, vdd=VDD, corner="tt")
+    deck = bench.receive_deck(setup, 0x2B, [(0, 0)], 1e-3, tmp_path / "rx.raw", ["v(din)"], "t")
+    lines = deck.splitlines()
+    # 0x2B: bits 0, 1, 3 and 5 high, the rest low, ramped with the supply
+    for bit, level in enumerate([1, 1, 0, 1, 0, 1, 0, 0]):
+        source = next(line for line in lines if line.startswith(f"Vc{bit} "))
+        assert source.endswith(f"pwl(0 0 2e-06 {level * VDD:g})")
+        assert f"Rc{bit}  c{bit}_src  c{bit}  10000" in lines
+    dac = next(line for line in lines if line.startswith("Xdac "))
+    assert dac.split()[2:10] == [f"c{bit}" for bit in range(8)]
+    # the switching cells of ytrim, and none of its held path
+    assert any(line.split()[-1] == "sg13g2_dfrbp_1" for line in lines if line.startswith("X"))
+    assert any(line.split()[-1] == "sg13g2_lgcp_1" for line in lines if line.startswith("X"))
+    assert not any(line.split()[-1] in ("ytrim", "yamgate_rx") for line in lines if line.startswith("X"))
+    assert f"tran 20n 0.001 0 {bench.RECEIVE_STEP_S:g}" in deck
+    with pytest.raises(ValueError):
+        bench.receive_deck(setup, 256, [(0, 0)], 1e-3, tmp_path / "rx.raw", ["v(din)"], "t")
+
+
+def test_ytrim_deck_loads_the_code_in_port_order(tmp_path):
+    setup = bench.Setup(header="", netlist="", workdir=tmp_path, vdd=VDD, corner="tt")
+    deck = bench.ytrim_deck(setup, 0x2B, tmp_path / "ytrim.raw")
+    lines = deck.splitlines()
+    instance = next(line for line in lines if line.startswith("X1 ")).split()
+    assert instance[-1] == "ytrim"
+    pins = instance[1:-1]
+    assert pins[:3] == ["rx_clk", "ddin_b", "rx_data"]
+    assert pins[3:13] == [f"trim_in{bit}" for bit in range(8)] + ["trim_load", "rst_n"]
+    assert pins[-3:] == ["vddd", "vddc", "0"]
+    for bit, level in enumerate([1, 1, 0, 1, 0, 1, 0, 0]):
+        source = next(line for line in lines if line.startswith(f"Vtrim_in{bit} "))
+        assert source.endswith(f"pwl(0 0 2e-06 {level * VDD:g})")
+    # receive: cal_en and every ycal output low
+    for name in ["cal_en", "cal_load"] + [f"cal_code{bit}" for bit in range(8)]:
+        assert any(line.split()[1:4] == ["low_src", name, "10000"] for line in lines
+                   if line.startswith("Rlow"))
+    assert not any(line.split()[:1] in (["op"], [".op"]) for line in lines)
 
 
 def test_ycal_deck_holds_reset_with_ports_in_order(tmp_path):

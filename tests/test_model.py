@@ -93,6 +93,34 @@ def test_garbled_fit_files_fail(tmp_path, edit):
         model.read_fit(path)
 
 
+def ring_only(fit):
+    return model.Fit(corner=fit.corner, ring_log=fit.ring_log, dac_a=fit.dac_a)
+
+
+def test_ring_only_fit_round_trip(tmp_path):
+    path = tmp_path / "fit.txt"
+    model.write_fit(ring_only(synthetic_fit()), path, "a test")
+    assert "delay_rise_s" not in path.read_text()
+    back = model.read_fit(path)
+    assert not back.has_edges
+    assert back.frequency(109) == pytest.approx(10e3, rel=1e-8)
+    with pytest.raises(FitError):
+        back.scaled(1e-6, 109)
+
+
+def test_partial_edge_times_fail(tmp_path):
+    path = tmp_path / "fit.txt"
+    model.write_fit(synthetic_fit(), path, "a test")
+    kept = [line for line in path.read_text().splitlines()
+            if line.split()[0] not in ("square_s", "delay_rise_s", "delay_fall_s", "reset_s")]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(FitError, match="missing"):
+        model.read_fit(path)
+    with pytest.raises(FitError):
+        model.Fit(corner="tt", ring_log=synthetic_fit().ring_log, dac_a=synthetic_fit().dac_a,
+                  reset_s=1e-6).check()
+
+
 def test_missing_fit_file_fails(tmp_path):
     with pytest.raises(FitError):
         model.read_fit(tmp_path / "none.txt")
@@ -224,6 +252,27 @@ def test_model_frequency_follows_its_law(tmp_path):
                           [f"+model={path}", "+code=200", "+bit_ns=100000", "+bits=0"])
     edges = np.array([time for time, _ in model.samples_of(output)])
     assert 1.0 / np.median(np.diff(edges)) == pytest.approx(fit.frequency(200), rel=1e-6)
+
+
+def test_ring_only_model_searches_as_the_whole_fit(tmp_path):
+    fit = synthetic_fit(scale=0.9)
+    whole, ring = tmp_path / "whole.txt", tmp_path / "ring.txt"
+    model.write_fit(fit, whole, "a test")
+    model.write_fit(ring_only(fit), ring, "a test")
+    code, hertz = model.search(ring, tmp_path / "ring")
+    assert (code, hertz) == model.search(whole, tmp_path / "whole")
+    # the smallest code that counts 1250, within one count of the target
+    assert fit.frequency(code) >= 10e3 * (1 - 1 / 1250)
+    assert fit.frequency(code - 1) < 10e3
+    assert hertz == pytest.approx(fit.frequency(code), rel=1e-4)
+
+
+def test_ring_only_model_refuses_data(tmp_path):
+    fit = ring_only(synthetic_fit())
+    path = tmp_path / "fit.txt"
+    model.write_fit(fit, path, "a test")
+    with pytest.raises(sim.SimulationError):
+        model.receive_samples(path, 109, model.packet(4), tmp_path)
 
 
 def test_agreement_codes_avoid_the_fit_and_each_other():

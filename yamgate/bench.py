@@ -29,11 +29,17 @@ LOAD_START_S = 10e-6
 LOAD_END_S = 16e-6
 RELEASE_S = 20e-6
 MAX_STEP_S = 0.1e-6
+RECEIVE_STEP_S = 0.25e-6
 START_S = 120e-6
 SAMPLE_SETTLE_S = 2e-6
 
-# a receive transient on the extracted core takes 30 to 40 CPU-minutes
+# the whole receiver on the extracted core takes 30 to 40 CPU-minutes, the
+# receive deck about 10
 RECEIVE_TIMEOUT_S = 4200
+
+# ytrim holding a code
+YTRIM_STOP_S = 30e-6
+YTRIM_WINDOW_S = 10e-6
 
 # ycal held in reset
 YCAL_NETLIST = sim.ROOT / "build" / "ycal" / "ycal.spice"
@@ -42,8 +48,10 @@ YCAL_WINDOW_S = 10e-6
 YCAL_STEP_S = 1e-6
 
 # free-running runs
+# Two periods after one settling edge moved the frequency by 0.001% against
+# four (slow, extracted core) at two thirds of the cost
 RING_STEP_S = 0.25e-6
-RING_PERIODS = 4
+RING_PERIODS = 2
 SETTLE_EDGES = 1
 SLOWEST_FRACTION = 0.6
 
@@ -105,8 +113,9 @@ def data_points(levels, starts, vdd, edge=DATA_EDGE_S):
 
 
 def macro_deck(setup, code, din_points, stop, raw, saves, title):
-    """The receiver (yamgate_rx) with its held code loaded through trim_in and
-    trim_load, and ycal's outputs held low as in its reset.
+    """The whole receiver (yamgate_rx) with its held code loaded through
+    trim_in and trim_load, and ycal's outputs held low as in its reset. It
+    runs outside the sign-off (make macro-whole), beside the receive deck.
 
     The supplies ramp up from zero, so the run starts from a trivial operating
     point and every block goes through its own start-up first. Standby holds
@@ -188,6 +197,86 @@ write {raw} {' '.join(saves)}
 """
 
 
+def code_sources(code, vdd, prefix="c", ramp=None):
+    """Held-code levels through the output resistance of ytrim's code gates,
+    ramped with the supply where ramp is given."""
+    lines = []
+    for bit, value in enumerate(bits_of(code)):
+        level = value * vdd
+        source = pwl([(0, 0), (ramp, level)]) if ramp else f"{level:g}"
+        lines.append(f"V{prefix}{bit}  {prefix}{bit}_src  0  {source}\n"
+                     f"R{prefix}{bit}  {prefix}{bit}_src  {prefix}{bit}  {LOGIC_OHM:g}")
+    return "\n".join(lines)
+
+
+def receive_deck(setup, code, din_points, stop, raw, saves, title):
+    """Every analog block, with the cells of ytrim that switch while data is
+    received: the sampler and the ring clock gate.
+
+    ytrim's latches, muxes and strobe hold still in receive, so the code
+    reaches ydac as the levels of its code gates through their output
+    resistance. They took more than half the time of a receive transient,
+    though no node of theirs moves; the held path is simulated whole by the
+    ytrim deck, and ytrim's static current is added to the receive power from
+    a transient of its own (ytrim_static_current).
+
+    The supplies ramp up from zero, so the run starts from a trivial operating
+    point and every block goes through its own start-up first. Standby holds
+    the ring in reset until RELEASE_S.
+    """
+    vdd = setup.vdd
+    supply = pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])
+    reset = pwl([(0, 0), (RESET_END_S, 0), (RESET_END_S + LOGIC_EDGE_S, vdd)])
+    standby = pwl([(0, 0), (SUPPLY_RAMP_S, vdd), (RELEASE_S, vdd), (RELEASE_S + LOGIC_EDGE_S, 0)])
+    return f"""{title}
+{setup.header}
+{setup.netlist}
+
+* supplies ramped from zero, one ammeter each
+Vvdda  vdda  0  {supply}
+Vvddd  vddd  0  {supply}
+
+* data from the comparator, real edges through its output resistance
+Vdin   din_src  0  {pwl(din_points)}
+Rdin   din_src  din  {SOURCE_OHM:g}
+
+* standby until the reference runs, then receive
+Vpd    pd_src    0  0
+Rpd    pd_src    pd  {LOGIC_OHM:g}
+Vstby  stby_src  0  {standby}
+Rstby  stby_src  stby  {LOGIC_OHM:g}
+Vcal   cal_src   0  0
+Rcal   cal_src   cal_en  {LOGIC_OHM:g}
+Vrst   rst_src   0  {reset}
+Rrst   rst_src   rst_n  {LOGIC_OHM:g}
+
+* held code from ytrim's code gates
+{code_sources(code, vdd, ramp=SUPPLY_RAMP_S)}
+
+Xref   vbnr  pd  vdda  0  yref
+Xdac   iout  c0 c1 c2 c3 c4 c5 c6 c7  vbnr  pd  vdda  0  ydac
+Xcore  din  iout  cal_en  stby  pd  rx_clk  ddin_b  vdda  0  ycore
+
+* ytrim's sampler and ring clock gate, with its wire loads
+Xsample    sample        rx_data  rx_clk  ddin_b  rst_n  vddd  0  sg13g2_dfrbp_1
+Xringgate  cal_ring_clk  rx_clk   cal_en  vddd    0      sg13g2_lgcp_1
+XCclk      rx_clk  0  cparasitic  c=3f
+XCen       cal_en  0  cparasitic  c=10f
+XCrst      rst_n   0  cparasitic  c=10f
+
+* outputs into the next stage's input
+Cclk   rx_clk   0  {OUTPUT_LOAD_F:g}
+Cdata  rx_data  0  {OUTPUT_LOAD_F:g}
+
+.control
+save {' '.join(saves)}
+tran 20n {stop:.9g} 0 {RECEIVE_STEP_S:g}
+write {raw} {' '.join(saves)}
+.endc
+.end
+"""
+
+
 # ------------------------------------------------------------------------------
 # Free-running frequency
 # ------------------------------------------------------------------------------
@@ -199,9 +288,6 @@ def ring_deck(setup, code, stop, raw):
     of rx_clk that ring_frequency counts, whichever comes first."""
     vdd = setup.vdd
     last_edge = SETTLE_EDGES + RING_PERIODS + 1
-    codes = "\n".join(
-        f"Vc{bit} c{bit}_src 0 {value * vdd}\nRc{bit} c{bit}_src c{bit} {LOGIC_OHM:g}"
-        for bit, value in enumerate(bits_of(code)))
     hold = pwl([(0, vdd), (RELEASE_S, vdd), (RELEASE_S + LOGIC_EDGE_S, 0)])
     return f"""free-running frequency at code {code}
 {setup.header}
@@ -210,7 +296,7 @@ def ring_deck(setup, code, stop, raw):
 Vvdda  vdda  0  {vdd}
 
 * code bits from the held-code gates
-{codes}
+{code_sources(code, vdd)}
 
 * din held low, standby until the reference runs
 Vdin   din_src   0  0
@@ -290,6 +376,67 @@ def ring_frequency(setup, code, log=print):
 
 def error_pct(frequency):
     return 100.0 * (frequency / TARGET_HZ - 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Static current of the held-code logic
+# ------------------------------------------------------------------------------
+
+def ytrim_deck(setup, code, raw):
+    """ytrim alone on vddd, holding a code loaded through trim_in and
+    trim_load, in receive: cal_en low, ycal's outputs low, ref_clk low, the
+    sampler's clock and data still."""
+    vdd = setup.vdd
+    supply = pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])
+    reset = pwl([(0, 0), (RESET_END_S, 0), (RESET_END_S + LOGIC_EDGE_S, vdd)])
+    load = pwl([(0, 0), (LOAD_START_S, 0), (LOAD_START_S + LOGIC_EDGE_S, vdd),
+                (LOAD_END_S - LOGIC_EDGE_S, vdd), (LOAD_END_S, 0)])
+    low = ["rx_clk", "ddin_b", "cal_en", "ref_clk", "cal_load"] + [f"cal_code{bit}" for bit in range(8)]
+    lows = "\n".join(f"Rlow{index}  low_src  {name}  {LOGIC_OHM:g}" for index, name in enumerate(low))
+    pins = ("rx_clk ddin_b rx_data " + " ".join(f"trim_in{bit}" for bit in range(8))
+            + " trim_load rst_n " + " ".join(f"trim_out{bit}" for bit in range(8))
+            + " cal_en ref_clk " + " ".join(f"c{bit}" for bit in range(8)) + " "
+            + " ".join(f"cal_code{bit}" for bit in range(8))
+            + " cal_load cal_ref_clk cal_ring_clk vddd vddc 0")
+    return f"""ytrim static current at code {code}
+{setup.header}
+{setup.netlist}
+
+* supplies ramped from zero, so the run starts from a trivial operating point
+Vvddd  vddd  0  {supply}
+Vvddc  vddc  0  {supply}
+
+* rst_n low while vddd comes up, then the code through trim_in and trim_load
+Vrst   rst_src   0  {reset}
+Rrst   rst_src   rst_n  {LOGIC_OHM:g}
+Vload  load_src  0  {load}
+Rload  load_src  trim_load  {LOGIC_OHM:g}
+{code_sources(code, vdd, prefix="trim_in", ramp=SUPPLY_RAMP_S)}
+
+* receive: cal_en, ycal's outputs, ref_clk and the sampler's inputs low
+Vlow   low_src  0  0
+{lows}
+
+X1  {pins}  ytrim
+
+.control
+save i(vvddd)
+tran 20n {YTRIM_STOP_S:.9g} 0 {YCAL_STEP_S:g}
+write {raw} i(vvddd)
+.endc
+.end
+"""
+
+
+def ytrim_static_current(setup, code):
+    """vddd current of ytrim holding a code in receive, averaged over the end
+    of a short transient. It includes the leakage of the sampler and the ring
+    clock gate, which the receive deck counts as well."""
+    raw = setup.workdir / "ytrim_static.raw"
+    sim.run(ytrim_deck(setup, code, raw), setup.workdir, name="ytrim_static")
+    data = sim.read_raw(raw)
+    return -measure.average(data["time"], data["i(vvddd)"], YTRIM_STOP_S - YTRIM_WINDOW_S,
+                            YTRIM_STOP_S, name="vddd")
 
 
 # ------------------------------------------------------------------------------
