@@ -48,8 +48,8 @@ YCAL_WINDOW_S = 10e-6
 YCAL_STEP_S = 1e-6
 
 # free-running runs
-# Two periods after one settling edge moved the frequency by 0.001% against
-# four (slow, extracted core) at two thirds of the cost
+# Two measured periods gave the frequency of four within 0.002% at two
+# thirds of the cost (code 109, slow, extracted core of 84b18e9)
 RING_STEP_S = 0.25e-6
 RING_PERIODS = 2
 SETTLE_EDGES = 1
