@@ -32,23 +32,30 @@ def main():
                               stop, raw, saves, f"first edge at code {code}")
     sim.run(deck, setup.workdir, name="edge", timeout=bench.RECEIVE_TIMEOUT_S)
     data = sim.read_raw(raw)
+    for name, value in figures(data, setup.vdd, bit_time).items():
+        print(f"{name} = {value:.3f}")
+
+
+def figures(data, vdd, bit_time):
+    """First-edge errors, delays and duty cycle from the edge run's vectors."""
     time = data["time"]
 
     # rx_clk must stay low while the ring is held, once the reset has ended a
     # high phase through the square-up chain
     violations = measure.high_while_low(time, data["v(rx_clk)"], data["v(xcore.gate)"],
-                                        setup.vdd, grace=RESET_GRACE_S)
+                                        vdd, grace=RESET_GRACE_S)
     if violations:
         start, stop = violations[0]
         raise SystemExit(f"rx_clk high while gate is low, {len(violations)} times, first "
                          f"from {start * 1e6:.2f} us to {stop * 1e6:.2f} us")
 
-    clock = measure.crossings(time, data["v(rx_clk)"], setup.vdd / 2, "rise", "rx_clk")
+    clock = measure.crossings(time, data["v(rx_clk)"], vdd / 2, "rise", "rx_clk")
     edges = []
     for edge in ("rise", "fall"):
-        found = measure.crossings(time, data["v(ddin_b)"], setup.vdd / 2, edge, "ddin_b")
+        found = measure.crossings(time, data["v(ddin_b)"], vdd / 2, edge, "ddin_b")
         edges += [(moment, edge) for moment in found if moment > bench.START_S]
     edges.sort()
+
     # each first edge against the centre of the delayed bit it samples
     errors = measure.first_edge_errors(clock, [moment for moment, _ in edges], bit_time)
     worst = {}
@@ -57,19 +64,21 @@ def main():
         if not chosen:
             raise SystemExit(f"no {edge} of ddin_b after the start")
         worst[edge] = measure.worst_signed(chosen)
-    # ddin_b falls after a rising din edge; signed, positive is late
-    print(f"error_din_rise_pct = {worst['fall']:.3f}")
-    print(f"error_din_fall_pct = {worst['rise']:.3f}")
-    print(f"error_max_pct = {max(abs(value) for value in worst.values()):.3f}")
 
     # delay of each din polarity, rx_clk duty cycle
-    delays = bench.din_delays(time, data["v(din)"], time, data["v(ddin_b)"], setup.vdd)
-    print(f"delay_din_rise_us = {delays['rise'] * 1e6:.3f}")
-    print(f"delay_din_fall_us = {delays['fall'] * 1e6:.3f}")
-    falls = measure.crossings(time, data["v(rx_clk)"], setup.vdd / 2, "fall", "rx_clk")
-    resets = measure.crossings(time, data["v(xcore.gate)"], setup.vdd / 2, "fall", "gate")
-    duty = measure.duty_cycle_pct(clock[clock > bench.START_S], falls, resets)
-    print(f"duty_pct = {duty:.2f}")
+    delays = bench.din_delays(time, data["v(din)"], time, data["v(ddin_b)"], vdd)
+    falls = measure.crossings(time, data["v(rx_clk)"], vdd / 2, "fall", "rx_clk")
+    resets = measure.crossings(time, data["v(xcore.gate)"], vdd / 2, "fall", "gate")
+
+    # ddin_b falls after a rising din edge; errors signed, positive is late
+    return {
+        "error_din_rise_pct": worst["fall"],
+        "error_din_fall_pct": worst["rise"],
+        "error_max_pct": max(abs(value) for value in worst.values()),
+        "delay_din_rise_us": delays["rise"] * 1e6,
+        "delay_din_fall_us": delays["fall"] * 1e6,
+        "duty_pct": measure.duty_cycle_pct(clock[clock > bench.START_S], falls, resets),
+    }
 
 
 if __name__ == "__main__":
