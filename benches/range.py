@@ -2,6 +2,7 @@
 # range.py  Free-running frequency at the two ends of the code range
 # ==============================================================================
 
+import os
 import sys
 
 from yamgate import bench
@@ -11,7 +12,10 @@ def main():
     setup = bench.Setup.from_environment()
     setup.workdir.mkdir(parents=True, exist_ok=True)
     log = lambda text: print(text, file=sys.stderr)
-    for code in (0, 255):
+
+    # the row's own end of the range, or both outside the sign-off
+    codes = [int(os.environ["SIGNOFF_CODE"])] if "SIGNOFF_CODE" in os.environ else [0, 255]
+    for code in codes:
         print(f"freq_code{code}_hz = {bench.ring_frequency(setup, code, log):.2f}")
 
 
