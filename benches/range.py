@@ -14,7 +14,12 @@ def main():
     log = lambda text: print(text, file=sys.stderr)
 
     # the row's own end of the range, or both outside the sign-off
-    codes = [int(os.environ["SIGNOFF_CODE"])] if "SIGNOFF_CODE" in os.environ else [0, 255]
+    codes = [0, 255]
+    if "SIGNOFF_CODE" in os.environ:
+        code = float(os.environ["SIGNOFF_CODE"])
+        if code not in codes:
+            raise SystemExit(f"code {code:g} is not an end of the range")
+        codes = [int(code)]
     for code in codes:
         print(f"freq_code{code}_hz = {bench.ring_frequency(setup, code, log):.2f}")
 
