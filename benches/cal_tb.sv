@@ -362,6 +362,67 @@ module cal_tb;
   endtask
 
   // ---------------------------------------------------------------------------
+  // cal_en dropped inside LOAD
+  // ---------------------------------------------------------------------------
+  // The code held before the search is the complement of the expected one,
+  // and trim_in differs from both, so a bit taken from the wrong source shows.
+  // cal_code has been steady since the period ahead of LOAD and the latches
+  // are open to it, so the strobe must close on the searched code.
+  function automatic string code_source(input reg [7:0] code, input reg [7:0] searched,
+                                        input reg [7:0] prior, input reg [7:0] stored);
+    if (code === searched)      code_source = "the searched code";
+    else if (code === prior)    code_source = "the code held before";
+    else if (code === stored)   code_source = "trim_in";
+    else if (code === 8'd0)     code_source = "cal_code in reset";
+    else                        code_source = "a mixture";
+  endfunction
+
+  task automatic cut_in_load(input string name);
+    reg [7:0] prior;
+    reg [7:0] stored;
+    reg [7:0] searched;
+    integer   loads_before;
+    case_name = name;
+    prior     = ~expected[7:0];
+    load_trim(prior);
+    stored    = prior ^ 8'h55;
+    trim_in   = stored;
+
+    loads_before = loads;
+    #(3 * REF_PERIOD_NS);
+    cal_en = 1'b1;
+    fork
+      @(posedge cal_load);
+      #(SEARCH_NS);
+    join_any
+    disable fork;
+    check(loads == loads_before + 1, "no cal_load within a search");
+
+    // a quarter period into LOAD, away from both ref_clk edges
+    searched = load_code;
+    #(REF_PERIOD_NS / 4.0);
+    check(cal_load === 1'b1, "cal_load fell ahead of cal_en");
+    cal_en     = 1'b0;
+    held       = trim_out;
+    hold_moved = 1'b0;
+    hold_watch = 1'b1;
+    #(3 * REF_PERIOD_NS);
+
+    hold_watch = 1'b0;
+    $display("%0s: searched %0d, held before %0d, trim_in %0d, held after %0d (%0s)",
+             name, searched, prior, stored, trim_out,
+             code_source(trim_out, searched, prior, stored));
+    check(trim_out === searched,
+          $sformatf("trim_out %b is %0s, the searched code %0d expected",
+                    trim_out, code_source(trim_out, searched, prior, stored), searched));
+    check(accepted(searched), $sformatf("searched code %0d, %0d expected", searched, expected));
+    check(!hold_moved, "trim_out moved after cal_en fell");
+    check(c === trim_out, $sformatf("DAC code %b, trim_out %b", c, trim_out));
+    check(cal_code === 8'd0 && cal_load === 1'b0 && cal_done === 1'b0 && cal_timeout === 1'b0,
+          "outputs not cleared after cal_en fell");
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Sequence
   // ---------------------------------------------------------------------------
   reg [7:0] first_code;
@@ -406,6 +467,7 @@ module cal_tb;
       no_load("ref_clk missing",                   REF_AT_START);
       no_load("ref_clk stopped mid-search",        REF_MID);
       no_load("cal_en dropped mid-search",         CAL_EN_MID);
+      cut_in_load("cal_en dropped inside LOAD");
     end
 
     $display("failures = %0d", failures);

@@ -63,18 +63,21 @@ Rtld   tld_src   trim_load  10k
 * Calibration side, as ycal drives it
 * ------------------------------------------------------------------------------
 * cal_code is 0, 43 (0x2B) from 16 us and 212 (0xD4) from 33 us. 0x2B reads
-* 0xD4 with its bit order reversed, so a swapped bus fails every check.
+* 0xD4 with its bit order reversed, so a swapped bus fails every check. The
+* code clears 10 ns after cal_en has fallen, as ycal's reset clears it.
 Vcc0   cc_src0  0  pwl(0 0 16u 0 16.01u {vdd} 33u {vdd} 33.01u 0)
 Vcc1   cc_src1  0  pwl(0 0 16u 0 16.01u {vdd} 33u {vdd} 33.01u 0)
-Vcc2   cc_src2  0  pwl(0 0 33u 0 33.01u {vdd})
+Vcc2   cc_src2  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0)
 Vcc3   cc_src3  0  pwl(0 0 16u 0 16.01u {vdd} 33u {vdd} 33.01u 0)
-Vcc4   cc_src4  0  pwl(0 0 33u 0 33.01u {vdd})
+Vcc4   cc_src4  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0)
 Vcc5   cc_src5  0  pwl(0 0 16u 0 16.01u {vdd} 33u {vdd} 33.01u 0)
-Vcc6   cc_src6  0  pwl(0 0 33u 0 33.01u {vdd})
-Vcc7   cc_src7  0  pwl(0 0 33u 0 33.01u {vdd})
+Vcc6   cc_src6  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0)
+Vcc7   cc_src7  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0)
 
-* the first cal_load pulse comes with cal_en low and must be ignored
-Vcld   cld_src  0  pwl(0 0 18u 0 18.01u {vdd} 20u {vdd} 20.01u 0 28u 0 28.01u {vdd} 30u {vdd} 30.01u 0)
+* The first cal_load pulse comes with cal_en low and must be ignored. cal_en
+* falls inside the third, which must keep 212 whole.
+Vcld   cld_src  0  pwl(0 0 18u 0 18.01u {vdd} 20u {vdd} 20.01u 0 28u 0 28.01u {vdd} 30u {vdd} 30.01u 0
++                    36u 0 36.01u {vdd} 37.6u {vdd} 37.61u 0)
 
 * ref_clk at 500 kHz, nine pulses from 22.5 us to 38.5 us, seven of them
 * inside cal_en
@@ -135,9 +138,10 @@ XCo7    trim_out7     0  cparasitic  c=5f
 * ------------------------------------------------------------------------------
 * Analysis and checks
 * ------------------------------------------------------------------------------
-* Steps are capped at 50 ns. At 0.1 us the slow run stopped at a ref_clk edge
-* with "timestep too small" on pd, the first node that ngspice checks.
-.tran 10n 50u 0 50n
+* Steps are capped at 20 ns. At 0.1 us the slow run stopped at a ref_clk edge
+* with "timestep too small" on pd, the first node that ngspice checks, and at
+* 50 ns it stopped at the trim_load edge once the select latch was added.
+.tran 10n 50u 0 20n
 
 .control
 run
@@ -162,10 +166,10 @@ let low  = 0.2 * v(vddd)[200]
 
 * held code and DAC code: reset, trim_load, trim_in without strobe,
 * cal_load with cal_en low, gated code, cal_load, new code without
-* strobe, cal_en low, vddc cut with floating inputs
+* strobe, cal_en low inside a cal_load, vddc cut with floating inputs
 compose check_time values 4.5u 12u 15u 22u 26u 32u 35u 39u 44u 49.5u
-compose held_code  values 109  146 146 146 146 43  43  43  43  43
-compose dac_code   values 109  146 146 146 43  43  212 43  43  43
+compose held_code  values 109  146 146 146 146 43  43  212 212 212
+compose dac_code   values 109  146 146 146 43  43  212 212 212 212
 let k = 0
 while k < length(check_time)
   let when = check_time[k]

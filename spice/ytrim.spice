@@ -23,15 +23,21 @@ Xload   load  cal_en  cal_load  trim_load  vddd  vss  sg13g2_a21o_1
 * Held code
 * ------------------------------------------------------------------------------
 * Load select is trim_in with cal_en low and the gated code with cal_en high.
-* cal_load must fall before cal_en does, because both flip the latch input.
-Xsel0   next0  trim_in0  c0  cal_en  vddd  vss  sg13g2_mux2_1
-Xsel1   next1  trim_in1  c1  cal_en  vddd  vss  sg13g2_mux2_1
-Xsel2   next2  trim_in2  c2  cal_en  vddd  vss  sg13g2_mux2_1
-Xsel3   next3  trim_in3  c3  cal_en  vddd  vss  sg13g2_mux2_1
-Xsel4   next4  trim_in4  c4  cal_en  vddd  vss  sg13g2_mux2_1
-Xsel5   next5  trim_in5  c5  cal_en  vddd  vss  sg13g2_mux2_1
-Xsel6   next6  trim_in6  c6  cal_en  vddd  vss  sg13g2_mux2_1
-Xsel7   next7  trim_in7  c7  cal_en  vddd  vss  sg13g2_mux2_1
+* It is taken from cal_en through a latch that is open only while the strobe
+* is low. A cal_en that falls inside a strobe closes the latches first and
+* moves the select a latch delay later, so every bit keeps the code it was
+* loading. The code gate turns to trim_out, which carries that same code, well
+* before ycal's reset clears cal_code two flop delays after cal_en.
+Xselect  select  cal_en  load  rst_n  vddd  vss  sg13g2_dllrq_1
+
+Xsel0   next0  trim_in0  c0  select  vddd  vss  sg13g2_mux2_1
+Xsel1   next1  trim_in1  c1  select  vddd  vss  sg13g2_mux2_1
+Xsel2   next2  trim_in2  c2  select  vddd  vss  sg13g2_mux2_1
+Xsel3   next3  trim_in3  c3  select  vddd  vss  sg13g2_mux2_1
+Xsel4   next4  trim_in4  c4  select  vddd  vss  sg13g2_mux2_1
+Xsel5   next5  trim_in5  c5  select  vddd  vss  sg13g2_mux2_1
+Xsel6   next6  trim_in6  c6  select  vddd  vss  sg13g2_mux2_1
+Xsel7   next7  trim_in7  c7  select  vddd  vss  sg13g2_mux2_1
 
 * Latches, not flops, for leakage. rst_n loads the reset code 109 (0x6D). A
 * kit latch resets to Q = 0, so the bits that are 1 in 109 (0, 2, 3, 5, 6) store
@@ -91,6 +97,7 @@ Xsample  sample  rx_data  rx_clk  ddin_b  rst_n  vddd  vss  sg13g2_dfrbp_1
 XCen     cal_en  vss  cparasitic  c=10f
 XCrst    rst_n   vss  cparasitic  c=10f
 XCload   load    vss  cparasitic  c=5f
+XCsel    select  vss  cparasitic  c=5f
 XCclk    rx_clk  vss  cparasitic  c=3f
 
 .ends ytrim

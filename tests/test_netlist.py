@@ -124,6 +124,9 @@ module bench;
     cal_en = 1; #10 $display("gate %0d %0d", trim_out, c);
     cal_load = 1; #10 cal_load = 0; #10 cal_en = 0;
     #10 $display("cal %0d %0d", trim_out, c);
+    cal_en = 1; cal_code = 8'hD4;
+    #10 cal_load = 1; #5 cal_en = 0; #1 cal_code = 8'h00; #4 cal_load = 0;
+    #10 $display("cut %0d %0d", trim_out, c);
     $finish;
   end
 endmodule
@@ -137,6 +140,7 @@ def test_ytrim_verilog_runs_on_the_kit_models(tmp_path, orders):
     assert "ignored 146 146" in lines
     assert "gate 146 43" in lines
     assert "cal 43 43" in lines
+    assert "cut 212 212" in lines
 
 
 # ------------------------------------------------------------------------------
