@@ -1,10 +1,9 @@
 pdcur power-down supply currents of the whole macro, vddc on and ycal in reset
 * ==============================================================================
-* pdcur.sp  Power-down current of the analog, logic and calibration supplies
+* pdcur.sp  Power-down current of the analog and logic supplies
 * ==============================================================================
 
 .include ../spice/yamgate.spice
-.include ../build/ycal/ycal.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, one ammeter each
@@ -13,7 +12,9 @@ pdcur power-down supply currents of the whole macro, vddc on and ycal in reset
 Vvdda  vdda  0  pwl(0 0 2u {vdd})
 Vvddd  vddd  0  pwl(0 0 2u {vdd})
 
-* vddc stays on, so ycal's leakage is measured beside the power-down figures
+* vddc stays on; ycal's leakage in reset comes from its own transient in the
+* bench's post script, because its gate-level netlist made this run seven
+* times longer
 Vvddc  vddc  0  pwl(0 0 2u {vdd})
 
 * ------------------------------------------------------------------------------
@@ -36,6 +37,18 @@ Rref   ref_src   ref_clk  10k
 * rst_n low while vddd comes up
 Vrst   rst_src   0  pwl(0 0 5u 0 5.01u {vdd})
 Rrst   rst_src   rst_n  10k
+
+* ycal's outputs low, as in its reset
+Vcallow  cal_low  0  0
+Rcal0    cal_low  cal_code0  10k
+Rcal1    cal_low  cal_code1  10k
+Rcal2    cal_low  cal_code2  10k
+Rcal3    cal_low  cal_code3  10k
+Rcal4    cal_low  cal_code4  10k
+Rcal5    cal_low  cal_code5  10k
+Rcal6    cal_low  cal_code6  10k
+Rcal7    cal_low  cal_code7  10k
+Rcal8    cal_low  cal_load   10k
 
 * held code 109 (0x6D)
 Vtrim0  trim_src0  0  pwl(0 0 2u {vdd})
@@ -60,16 +73,14 @@ Rload  load_src  trim_load  10k
 * ------------------------------------------------------------------------------
 * Macro and its loads
 * ------------------------------------------------------------------------------
-* ycal is held in reset by cal_en and drives its outputs low
 X1  din pd stby cal_en rst_n
 +   trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 trim_load
 +   trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
-+   ref_clk cal_done cal_timeout rx_clk rx_data vdda vddd vddc 0  yamgate
++   ref_clk cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_code6 cal_code7
++   cal_load cal_ref_clk cal_ring_clk rx_clk rx_data vdda vddd vddc 0  yamgate_rx
 
-Cclk   rx_clk       0  10f
-Cdata  rx_data      0  10f
-Cdone  cal_done     0  10f
-Ctime  cal_timeout  0  10f
+Cclk   rx_clk   0  10f
+Cdata  rx_data  0  10f
 
 * ------------------------------------------------------------------------------
 * Currents at the end of the power-down window
@@ -77,10 +88,8 @@ Ctime  cal_timeout  0  10f
 .tran 0.1u 500u 0 0.1u
 .meas tran analog_a  avg i(Vvdda) from=400u to=500u
 .meas tran logic_a   avg i(Vvddd) from=400u to=500u
-.meas tran ycal_a    avg i(Vvddc) from=400u to=500u
 .meas tran vddc_v    avg v(vddc)  from=400u to=500u
 .meas tran analog_na param='-analog_a * 1e9'
 .meas tran logic_na  param='-logic_a * 1e9'
-.meas tran ycal_na   param='-ycal_a * 1e9'
 
 .end

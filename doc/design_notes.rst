@@ -303,6 +303,38 @@ tt, 3.8 nA at slow and 1.48 uA at fast and 70 C (30 us transient after the vddc
 ramp, held in reset). Its cost is set by the supply ramp's points, about 100 s
 at tt; a 0.2 us ramp did not shorten it.
 
+4.6 Held code and a cal_en cut inside the strobe
+------------------------------------------------
+
+When cal_en fell in the ref_clk period in which cal_load was high, the latch
+strobe closed, every latch input select moved from the gated code to trim_in
+and ycal's reset began to clear cal_code, all on one edge, so each held bit
+kept whichever change reached it first. In the ytrim deck at slow (schematic
+ytrim, extracted core) code 212 was held as 253, with bits 0, 3 and 5 taken
+from trim_in; in the calibration testbench, with the kit's zero-delay Verilog
+models, the whole code came from trim_in (198 in place of the searched 108).
+The strobe and the select took cal_en through paths of about the same delay.
+The select is now cal_en through a kit latch (sg13g2_dllrq_1) that is
+transparent only while the strobe is low and is cleared by rst_n, so the
+latches close before their input moves and hold the searched code. The DAC
+code gate still switches on cal_en, so the isolation of the vddc inputs is
+unchanged; it turns to trim_out, which carries the same code, well before
+ycal's reset clears cal_code two flop delays later. After the repair the
+calibration testbench holds 108 and the ytrim deck holds 212 at tt, slow and
+fast. The ytrim deck's step cap went from 50 ns to 20 ns, because at 50 ns
+the repaired circuit stopped at slow on the trim_load edge.
+
+4.7 ycal's leakage in power-down
+--------------------------------
+
+The power-down figures were taken with vddc on but with ycal replaced by its
+reset levels, so ycal's leakage was in no figure, while the datasheet showed
+vddc cut. With ycal's gate-level netlist in the pdcur deck it printed 205.6 nA
+of vddc current at tt and 70 C, but the 500 us run took 1,379 s against 193 s
+without it. The deck therefore keeps ycal's outputs as levels and states that
+vddc is on, and its post script takes ycal's current in reset from a 30 us
+transient of the gate-level netlist at the same corner.
+
 5. Benches
 ==========
 
