@@ -93,7 +93,9 @@ drift: layout
 # ------------------------------------------------------------------------------
 macro-whole: layout synth
 	signoff extract signoff/ycore.toml ycore
-	$(PYTHON) -m benches.macro --whole 5000 | tee build/macro_whole.txt
+	mkdir -p build/macro_whole
+	$(PYTHON) -m benches.macro --whole 5000 > build/macro_whole/figures.txt
+	cat build/macro_whole/figures.txt
 
 # ------------------------------------------------------------------------------
 # Calibration logic
