@@ -112,6 +112,38 @@ def data_points(levels, starts, vdd, edge=DATA_EDGE_S):
     return points
 
 
+def receive_inputs(setup, din_points):
+    """din through the comparator's resistance, standby until RELEASE_S,
+    rst_n low while vddd comes up, pd and cal_en low."""
+    vdd = setup.vdd
+    reset = pwl([(0, 0), (RESET_END_S, 0), (RESET_END_S + LOGIC_EDGE_S, vdd)])
+    standby = pwl([(0, 0), (SUPPLY_RAMP_S, vdd), (RELEASE_S, vdd), (RELEASE_S + LOGIC_EDGE_S, 0)])
+    return f"""* data from the comparator, real edges through its output resistance
+Vdin   din_src  0  {pwl(din_points)}
+Rdin   din_src  din  {SOURCE_OHM:g}
+
+* standby until the reference runs and the code is held, then receive
+Vpd    pd_src    0  0
+Rpd    pd_src    pd  {LOGIC_OHM:g}
+Vstby  stby_src  0  {standby}
+Rstby  stby_src  stby  {LOGIC_OHM:g}
+Vcal   cal_src   0  0
+Rcal   cal_src   cal_en  {LOGIC_OHM:g}
+Vrst   rst_src   0  {reset}
+Rrst   rst_src   rst_n  {LOGIC_OHM:g}"""
+
+
+def transient(stop, raw, saves, step):
+    """Control block: one transient, the saved vectors written to raw."""
+    return f""".control
+save {' '.join(saves)}
+tran 20n {stop:.9g} 0 {step:g}
+write {raw} {' '.join(saves)}
+.endc
+.end
+"""
+
+
 def macro_deck(setup, code, din_points, stop, raw, saves, title):
     """The whole receiver (yamgate_rx) with its held code loaded through
     trim_in and trim_load, and ycal's outputs held low as in its reset. It
@@ -130,17 +162,12 @@ def macro_deck(setup, code, din_points, stop, raw, saves, title):
     rx_clk edge.
     """
     vdd = setup.vdd
-    trim = "\n".join(
-        f"Vtrim{bit} trim_src{bit} 0 {pwl([(0, 0), (SUPPLY_RAMP_S, value * vdd)])}\nRtrim{bit} trim_src{bit} trim_in{bit} {LOGIC_OHM:g}"
-        for bit, value in enumerate(bits_of(code)))
     supply = pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])
     load = pwl([(0, 0), (LOAD_START_S, 0), (LOAD_START_S + LOGIC_EDGE_S, vdd),
                 (LOAD_END_S - LOGIC_EDGE_S, vdd), (LOAD_END_S, 0)])
-
     calibration = [f"cal_code{bit}" for bit in range(8)] + ["cal_load"]
     idle = "\n".join(f"Rcal{index}  cal_low  {name}  {LOGIC_OHM:g}"
                      for index, name in enumerate(calibration))
-    reset = pwl([(0, 0), (RESET_END_S, 0), (RESET_END_S + LOGIC_EDGE_S, vdd)])
     pins = ("din pd stby cal_en rst_n " + " ".join(f"trim_in{bit}" for bit in range(8))
             + " trim_load " + " ".join(f"trim_out{bit}" for bit in range(8))
             + " ref_clk " + " ".join(calibration)
@@ -155,30 +182,16 @@ Vvdda  vdda  0  {supply}
 Vvddd  vddd  0  {supply}
 Vvddc  vddc  0  {supply}
 
-* data from the comparator, real edges through its output resistance
-Vdin   din_src  0  {pwl(din_points)}
-Rdin   din_src  din  {SOURCE_OHM:g}
+{receive_inputs(setup, din_points)}
 
-* standby while the code loads, then receive; ref_clk idle
-Vpd    pd_src    0  0
-Rpd    pd_src    pd  {LOGIC_OHM:g}
-Vstby  stby_src  0  {pwl([(0, 0), (SUPPLY_RAMP_S, vdd), (RELEASE_S, vdd), (RELEASE_S + LOGIC_EDGE_S, 0)])}
-Rstby  stby_src  stby  {LOGIC_OHM:g}
-Vcal   cal_src   0  0
-Rcal   cal_src   cal_en  {LOGIC_OHM:g}
+* ref_clk idle, ycal's outputs low as in its reset
 Vref   ref_src   0  0
 Rref   ref_src   ref_clk  {LOGIC_OHM:g}
-
-* rst_n low while vddd comes up
-Vrst   rst_src   0  {reset}
-Rrst   rst_src   rst_n  {LOGIC_OHM:g}
-
-* ycal's outputs low, as in its reset
 Vcallow  cal_low  0  0
 {idle}
 
 * held code through trim_in and trim_load
-{trim}
+{code_sources(code, vdd, prefix="trim_in", ramp=SUPPLY_RAMP_S)}
 Vload  load_src  0  {load}
 Rload  load_src  trim_load  {LOGIC_OHM:g}
 
@@ -188,13 +201,7 @@ X1  {pins}  yamgate_rx
 Cclk   rx_clk   0  {OUTPUT_LOAD_F:g}
 Cdata  rx_data  0  {OUTPUT_LOAD_F:g}
 
-.control
-save {' '.join(saves)}
-tran 20n {stop:.9g} 0 {MAX_STEP_S:g}
-write {raw} {' '.join(saves)}
-.endc
-.end
-"""
+{transient(stop, raw, saves, MAX_STEP_S)}"""
 
 
 def code_sources(code, vdd, prefix="c", ramp=None):
@@ -226,8 +233,6 @@ def receive_deck(setup, code, din_points, stop, raw, saves, title):
     """
     vdd = setup.vdd
     supply = pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])
-    reset = pwl([(0, 0), (RESET_END_S, 0), (RESET_END_S + LOGIC_EDGE_S, vdd)])
-    standby = pwl([(0, 0), (SUPPLY_RAMP_S, vdd), (RELEASE_S, vdd), (RELEASE_S + LOGIC_EDGE_S, 0)])
     return f"""{title}
 {setup.header}
 {setup.netlist}
@@ -236,19 +241,7 @@ def receive_deck(setup, code, din_points, stop, raw, saves, title):
 Vvdda  vdda  0  {supply}
 Vvddd  vddd  0  {supply}
 
-* data from the comparator, real edges through its output resistance
-Vdin   din_src  0  {pwl(din_points)}
-Rdin   din_src  din  {SOURCE_OHM:g}
-
-* standby until the reference runs, then receive
-Vpd    pd_src    0  0
-Rpd    pd_src    pd  {LOGIC_OHM:g}
-Vstby  stby_src  0  {standby}
-Rstby  stby_src  stby  {LOGIC_OHM:g}
-Vcal   cal_src   0  0
-Rcal   cal_src   cal_en  {LOGIC_OHM:g}
-Vrst   rst_src   0  {reset}
-Rrst   rst_src   rst_n  {LOGIC_OHM:g}
+{receive_inputs(setup, din_points)}
 
 * held code from ytrim's code gates
 {code_sources(code, vdd, ramp=SUPPLY_RAMP_S)}
@@ -268,13 +261,7 @@ XCrst      rst_n   0  cparasitic  c=10f
 Cclk   rx_clk   0  {OUTPUT_LOAD_F:g}
 Cdata  rx_data  0  {OUTPUT_LOAD_F:g}
 
-.control
-save {' '.join(saves)}
-tran 20n {stop:.9g} 0 {RECEIVE_STEP_S:g}
-write {raw} {' '.join(saves)}
-.endc
-.end
-"""
+{transient(stop, raw, saves, RECEIVE_STEP_S)}"""
 
 
 # ------------------------------------------------------------------------------

@@ -354,13 +354,7 @@ Xcore  din  iin  cal_en  stby  pd  rx_clk  ddin_b  vdda  0  ycore
 
 {stop_line}
 
-.control
-save {' '.join(saves)}
-tran 20n {stop:.9g} 0 {step:g}
-write {raw} {' '.join(saves)}
-.endc
-.end
-"""
+{bench.transient(stop, raw, saves, step)}"""
 
 
 # ------------------------------------------------------------------------------
