@@ -66,11 +66,13 @@ XCddin ddin_b  0  cparasitic  c=2f
 * ------------------------------------------------------------------------------
 * Frequency per code
 * ------------------------------------------------------------------------------
-* Each run may last 6.5 periods of a 3.5 kHz ring at code 0, scaled with the
-* code, which covers the slow corner, but autostop ends it at the sixth rising
-* edge of rx_clk, so its length follows the corner's own period. Three
-* periods are measured from the third rising edge on, after the start from
-* reset has settled.
+* Each run may last 3.5 periods of a 3.5 kHz ring at code 0, scaled with the
+* code, which covers the slow corner, but autostop ends it at the third rising
+* edge of rx_clk, so its length follows the corner's own period. The period
+* is measured from the second rising edge to the third. The first period after
+* the reset runs up to 0.5% short, while the second is within 0.03% of the
+* three after it and moves no step between adjacent codes by more than 0.002%
+* (this deck with six edges, each corner, extracted ycore).
 *
 * Steps are capped at 0.25 us. At 0.5 us the run at code 255 and tt stopped
 * with "timestep too small" on an rx_clk edge: a step across the square-up
@@ -80,12 +82,13 @@ XCddin ddin_b  0  cparasitic  c=2f
 .csparam step_cap     = 0.25u
 
 .option autostop
-.meas tran ring_edge_sixth when v(rx_clk)={vdd/2} rise=6
+.meas tran ring_edge_third when v(rx_clk)={vdd/2} rise=3
 
 .control
 let half = vdd / 2
 let freq = vector(18)
 let index = 0
+save rx_clk
 foreach code 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 254 255 109
   let value = $code
   let rest = value
@@ -96,20 +99,16 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 254 255 109
     alter vc$&bit dc = $&level
     let bit = bit + 1
   end
-  let stop = 10e-6 + 6.5 * offset_units / (3.5e3 * (offset_units + value))
+  let stop = 10e-6 + 3.5 * offset_units / (3.5e3 * (offset_units + value))
   tran 0.1u $&stop 0 $&step_cap
-  meas tran ring_edge_first when v(rx_clk)=$&half rise=3
-  meas tran ring_edge_last  when v(rx_clk)=$&half rise=6
-  let measured = 3 / (ring_edge_last - ring_edge_first)
+  meas tran ring_edge_first when v(rx_clk)=$&half rise=2
+  meas tran ring_edge_last  when v(rx_clk)=$&half rise=3
+  let measured = 1 / (ring_edge_last - ring_edge_first)
   let const.freq[const.index] = measured
   echo "freq_code{$code}_hz = $&measured"
   if value = 109
-    meas tran ring_edge_4 when v(rx_clk)=$&half rise=4
-    meas tran ring_edge_5 when v(rx_clk)=$&half rise=5
-    meas tran ring_fall_3 when v(rx_clk)=$&half fall=3
-    meas tran ring_fall_4 when v(rx_clk)=$&half fall=4
-    meas tran ring_fall_5 when v(rx_clk)=$&half fall=5
-    let high = ring_fall_3 - ring_edge_first + ring_fall_4 - ring_edge_4 + ring_fall_5 - ring_edge_5
+    meas tran ring_fall_2 when v(rx_clk)=$&half fall=2
+    let high = ring_fall_2 - ring_edge_first
     let duty = 100 * high / (ring_edge_last - ring_edge_first)
     echo "duty_code109_pct = $&duty"
   end

@@ -86,9 +86,12 @@ Cdata  rx_data  0  10f
 * ------------------------------------------------------------------------------
 * Power once the reference and DAC have settled
 * ------------------------------------------------------------------------------
-.tran 0.1u 500u 0 0.1u
-.meas tran analog_a  avg i(Vvdda) from=400u to=500u
-.meas tran logic_a   avg i(Vvddd) from=400u to=500u
+* Nothing switches after the load pulse, so steps of up to 1 us are taken
+* (run at each corner). The supply currents are within 0.1% of their values
+* at 500 us from 200 us on (this deck to 500 us at tt, extracted ycore).
+.tran 0.1u 300u 0 1u
+.meas tran analog_a  avg i(Vvdda) from=200u to=300u
+.meas tran logic_a   avg i(Vvddd) from=200u to=300u
 .meas tran power_nw  param='-(analog_a + logic_a) * vdd * 1e9'
 
 .end

@@ -39,13 +39,16 @@ Vref   vdda  ncp   0
 XMCA   ncp   vbnr  ncm   0     sg13_lv_nmos  w=0.30u  l=10.00u  ng=1
 XMCB   ncm   vbnr  0     0     sg13_lv_nmos  w=0.30u  l=10.00u  ng=1
 
-.tran 0.5u {tend + 2.4m}
+* Both currents are within 0.01% of their values at 2.2 ms from 400 us after
+* the ramp on (this deck to 2.4 ms, each corner, schematic), so the settled values are taken
+* at 1 ms.
+.tran 0.5u {tend + 1.01m}
 
 .meas tran iref_200us  find i(vref) at={tend + 200u}
-.meas tran iref_late   find i(vref) at={tend + 2.2m}
-.meas tran iref_early  find i(vref) at={tend + 1.8m}
+.meas tran iref_late   find i(vref) at={tend + 1m}
+.meas tran iref_early  find i(vref) at={tend + 0.8m}
 .meas tran iout_200us  find i(vout) at={tend + 200u}
-.meas tran iout_late   find i(vout) at={tend + 2.2m}
+.meas tran iout_late   find i(vout) at={tend + 1m}
 .meas tran iref_error_pct  param='abs(iref_200us / iref_late - 1) * 100'
 .meas tran iref_drift_pct  param='abs(iref_early / iref_late - 1) * 100'
 .meas tran iout_error_pct  param='abs(iout_200us / iout_late - 1) * 100'
