@@ -457,6 +457,76 @@ code's current by about 7%, more than the 2.3% margin of
 freq_high_slow_high_supply; the 20-sample dac deck, the ring deck and the range
 bench have not been run on it. The row stays open with 71.4 nW.
 
+5.5 Receive benches without the held path
+------------------------------------------
+
+In the first 500 us of the tt macro transient on the extracted core, ytrim's
+latches, muxes, strobe and ref_clk gate (about 420 of the run's 770
+transistors) took 57% of the time, though none of their nodes moves while data
+is received; the kit's OSDI models get no device bypass. The receive benches
+now hold every analog block with the sampler and the ring clock gate, the two
+cells that switch on rx_clk, and present the held code to ydac as the levels
+of ytrim's code gates through 10 kOhm. ytrim's static current comes from a
+30 us transient of the whole ytrim holding the calibrated code, and is added
+to the receive power beside ycal's idle current. The held path is simulated
+on transistors at every corner by the ytrim deck, and ``make macro-whole``
+keeps one receive run of the whole ``yamgate_rx``.
+
+Without the static cells the receive transient runs at a 0.25 us step cap at
+tt, slow and fast, where the whole receiver stalled at slow. The edge run at
+fast on the extracted core of 84b18e9 took 357 CPU-s and gave the first-edge
+errors of the whole receiver's run to 0.01%, and the macro run at slow and
++0.5% rate received the pattern with 0 errors at code 159, as before. A
+larger truncation tolerance (``trtol=15``) stopped the same edge run at
+428 us, so the default stays.
+
+The receive benches no longer run the reference, DAC and core free at the
+reset code and at the calibrated code, since the model bench states both
+transistor errors, and their calibration fits the ring law from a third
+free-running run in place of the edge run, whose edge times the search does
+not use. The free-running runs measure two periods after one settling edge,
+in place of four (bench.ring_frequency) and three (the model's runs): at
+slow, code 109 ran at 8235.616 Hz against 8235.5 Hz in 62 CPU-s against 89,
+and the core at the code-0 current at 4422.753 Hz against 4422.7 Hz in 59
+CPU-s against 76. The model bench at fast then gave cal_error 0.328% and
+model_agreement 0.060% against 0.327% and 0.058%, where a tenth of their
+margins is 0.087% and 0.094%.
+
+5.6 Run time of the plain decks
+-------------------------------
+
+The ring deck ran each of its 18 codes from reset to the sixth rising edge of
+rx_clk and measured three periods from the third edge, in 986, 1149 and 803
+CPU-s at tt, slow and fast (``signoff sim``, extracted ycore, other blocks
+schematic). In that run the first period after the reset ran up to 0.5%
+short, while the second was within 0.03% of the three after it. The deck now
+measures the second period alone and ends at the third rising edge, in 519,
+606 and 418 CPU-s. The largest step between adjacent codes moved by 0.0003
+points at most, against a margin of 0.21 points at slow, and every frequency
+by 0.025% or less. The 0.25 us step cap stays, because at 0.5 us the run at
+code 255 and tt stopped on an rx_clk edge.
+
+The pdrel deck ran 2.4 ms at its 0.1 us cap. From 300 us after the release
+on, the DAC current stays within 0.16% of its 1.6 ms value, and the ring
+period is settled from the first period after the 200 us mark. The settled
+marks now sit 0.8 ms after the release and the run ends at its last measured
+edge, which cut 310, 324 and 305 CPU-s to 151, 156 and 147. pd_release_dac
+moved by 0.08 points at most (at slow, against a margin of 1.78) and
+pd_release_period by 0.0004 at most. The reference in the startup deck holds
+its 2.2 ms current within 0.01% from 400 us after the ramp, so its settled
+values are taken at 1 ms, which cuts a run from about 14 to 8 CPU-s; the
+error moved by less than 1e-4% in the twelve runs compared (both ramps at
+every corner and two mismatch samples a corner). Standby has nothing
+switching after the load pulse, so it averages from 200 to 300 us at a 1 us
+step cap, which ran at all three corners, in 68 CPU-s against 172; the power
+moved from 72.345 to 72.304 nW at tt.
+
+In the dac deck's second mismatch sample at tt all 257 operating points went
+through dynamic gmin stepping (138 CPU-s), while the first sample converged
+directly (23 CPU-s), so the deck's cost depends on the sample. A DC sweep of
+the code through B-sources needed gmin stepping at every point as well, and
+the deck keeps one operating point a code.
+
 6. Layout of the timing core
 ============================
 
