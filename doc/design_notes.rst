@@ -474,8 +474,10 @@ keeps one receive run of the whole ``yamgate_rx``.
 
 Without the static cells the receive transient runs at a 0.25 us step cap at
 tt, slow and fast, where the whole receiver stalled at slow. The edge run at
-fast on the extracted core of 84b18e9 took 357 CPU-s and gave the first-edge
-errors of the whole receiver's run to 0.01%, and the macro run at slow and
+fast on the extracted core of 84b18e9 took 357 CPU-s. It sampled the one-bit
+zero 11.52% of a bit from its centre, where the whole receiver's waveforms of
+the clean-clone CI run of 84b18e9 gave 11.5%, with din to ddin_b delays of
+7.93 and 18.63 us against 7.9 and 18.6 us there. The macro run at slow and
 +0.5% rate received the pattern with 0 errors at code 159, as before. A
 larger truncation tolerance (``trtol=15``) stopped the same edge run at
 428 us, so the default stays.
