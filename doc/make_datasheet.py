@@ -40,12 +40,12 @@ README_END = "<!-- end of results -->"
 
 # netlist behind each bench's figures
 SOURCES = {
-    "macro": "extracted ycore, other blocks schematic",
-    "edge": "extracted ycore, other blocks schematic",
+    "macro": "extracted ycore, other blocks schematic, held code as levels",
+    "edge": "extracted ycore, other blocks schematic, held code as levels",
     "ring": "extracted ycore, other blocks schematic",
     "range": "extracted ycore, other blocks schematic",
     "pdrel": "extracted ycore, other blocks schematic",
-    "pdcur": "extracted ycore, other blocks schematic",
+    "pdcur": "extracted ycore, other blocks schematic, ycal gate-level",
     "standby": "extracted ycore, other blocks schematic",
     "dac": "schematic (yref, ydac)",
     "startup": "schematic (yref)",
