@@ -45,7 +45,7 @@ SOURCES = {
     "ring": "extracted ycore, other blocks schematic",
     "range": "extracted ycore, other blocks schematic",
     "pdrel": "extracted ycore, other blocks schematic",
-    "pdcur": "extracted ycore, other blocks schematic, ycal gate-level",
+    "pdcur": "extracted ycore, other blocks schematic",
     "standby": "extracted ycore, other blocks schematic",
     "dac": "schematic (yref, ydac)",
     "startup": "schematic (yref)",
