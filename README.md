@@ -30,7 +30,7 @@ logic is synthesisable SystemVerilog.
 | yref | `spice/yref.spice` | weak-inversion beta multiplier, K = 8, rhigh with a triode PMOS string, start-up, power-down switches |
 | ydac | `spice/ydac.spice` | 255 binary-weighted PMOS units and 130 offset units (0.4/40 um fingers), master, release branch for power-down exit |
 | ycore | `spice/ycore.spice`, `layout/ycore.py` | ring of three ystage, delay stage on a x3 bias leg, yxnor, three ysquare chains, ymirror with a release branch for vbp; drawn, and simulated from its extracted layout |
-| ytrim | `spice/ytrim.spice` | kit cells: held code in latches with reset (code 109 on rst_n), code gate by cal_en, cal_en gates on every vddc input, clock gating for calibration, rx_data sampler |
+| ytrim | `spice/ytrim.spice` | kit cells: held code in latches with reset (code 109 on rst_n), a latch input select that lags the strobe, code gate by cal_en, cal_en gates on every vddc input, clock gating for calibration, rx_data sampler |
 | ycal | `rtl/ycal.sv` | successive-approximation search, 12-bit window counter on ref_clk, 11-bit saturating ring counter, two-flop handshakes, timeouts; synthesised to kit cells by `make synth` |
 | yamgate_rx, yamgate | `spice/yamgate.spice` | `yamgate_rx` holds every block but ycal, with ycal's ports; `yamgate` adds ycal's gate-level netlist |
 | model | `model/yamgate_model.sv` | real-number model of the CDR in Icarus, fitted at each corner by `benches/model.py` |
@@ -144,7 +144,7 @@ would take longer than CI's limit of 120 minutes. The budget stays open in
 `signoff/pending`, with the trials on the receive transient's cost in the
 design notes (Section 5.1).
 
-Other targets, outside the sign-off: `make logic` runs the calibration
+Other targets, outside the sign-off: `make macro-whole` receives the macro bench's pattern at +0.5% rate on the whole `yamgate_rx`, every cell of ytrim included, at tt on the extracted core, `make logic` runs the calibration
 testbench and the reset test in Icarus, `make flow` takes ycal through the
 stock OpenROAD flow, `make model-fit` rewrites the committed model fits
 `model/fit/{tt,slow,fast}.txt`, `make run-length` records the model's longest
