@@ -47,10 +47,18 @@ PROBES = ["gate", "o1", "o2", "o3", "ddly", "din_b", "vbn", "vbp"]
 # o3 takes the lowest track of a channel it shares with rx_clk, the shield
 # the next one, and rx_clk the highest
 SHIELD = ("o3", "vss", "rx_clk")
-APART  = 10.0                   # least spine distance of o3 and rx_clk, um
+
+# Spines of these nets keep APART from each other's. gate falls at every data
+# edge just as the delay stage starts on vbn3.
+APART  = 10.0                   # um
+PAIRS  = {"o3": "rx_clk", "rx_clk": "o3", "vbn3": "gate", "gate": "vbn3"}
 
 # Ring and delay nodes keep a free track on either side
 SPACED = ["o1", "o2", "o3", "ddly"]
+
+# Bias line spines keep CLEAR from those of other nets, PITCH among themselves
+QUIET  = ["vbn", "vbp", "vbn3", "vbp3", "vbns", "vbps"]
+CLEAR  = 2.0                    # um
 
 # Resistors fold into an even number of segments, so both heads are at the
 # bottom; segments are about this long, at the PCell's poly space
@@ -462,12 +470,13 @@ def place_spines(channels):
         # nearest free column to the middle of the net's pins, right of the straps
         xs = [pin[0] for index in spread[net] for pin in channels[index]["pins"] if pin[2] == net]
         want = snap(statistics.median(xs))
-        apart = {SHIELD[0]: SHIELD[2], SHIELD[2]: SHIELD[0]}.get(net)
+        apart = PAIRS.get(net)
         for step in range(4000):
             x = want + (step + 1) // 2 * PITCH / 2 * (1 if step % 2 else -1)
             clash = x <= 0 or (apart in spines and abs(x - spines[apart][0]) < APART)
-            clash |= any(abs(x - other) < PITCH and y0 < high + 0.5 and y1 > low - 0.5
-                         for other, y0, y1 in spines.values())
+            clash |= any(abs(x - other) < (CLEAR if (net in QUIET) != (name in QUIET) else PITCH)
+                         and y0 < high + 0.5 and y1 > low - 0.5
+                         for name, (other, y0, y1) in spines.items())
             clash |= any(abs(x - ox) < PITCH and min(y0, y1) < high + 0.5 and max(y0, y1) > low - 0.5
                          for ox, y0, y1 in obstacles)
             if not clash:
