@@ -243,6 +243,46 @@ in power-down vbp is at the rail, so the limit device draws nothing, and while
 the ring is held its o3 keeps the clock chain's input high. The hold NMOS
 still holds the first node low in both cases.
 
+3.11 Square-up trip points
+--------------------------
+
+The first ysquare stage was limited both ways at iin/2, but its PMOS limit
+delivered 0.51 iin and its NMOS limit 0.77 iin (operating points of the
+schematic mirror, drain at mid-rail, tt). On a slow ramp a limited inverter
+switches only once the outgoing switch falls below the other side's limit,
+so the stage tripped at the NMOS switch's threshold on both edges: rising
+inputs were early and falling ones late. On the extracted core the din to
+ddin_b delay differed by 7.2 us (tt) to 10.7 us (fast) between the two din
+polarities, a one-bit run was up to 11% short or long, and rx_clk's duty
+cycle was 35 to 45%. No nanoamp stage can trip at mid-rail, because its
+switches carry microamps there, but at about 5 nA the NMOS switch (0.15/0.13)
+and the PMOS switch (0.30/0.50) need nearly equal |Vgs| at every corner
+(0.28 and 0.27 V at tt, 0.39 and 0.35 V at slow, 0.16 and 0.18 V at fast, from
+the gm/ID tables). The first stage is therefore split into a half that trips
+at the NMOS threshold and one that trips at vdd less the PMOS threshold, and
+the second stage is a C-element that waits for the later of the two, with a
+keeper of about iin each way. On the extracted core at the calibrated codes'
+currents the two polarities' delays now differ by 0.16, -0.22 and 1.29 us at
+tt, slow and fast, and rx_clk's duty cycle is 51 to 52%. About 1 us of the
+rest at fast comes from the delay stage itself, which stays the ring's cell.
+
+Three other circuits failed first. A single first stage whose PMOS or NMOS
+limit was doubled from the second node (a Schmitt trigger) had the right
+thresholds, but its runs stopped with "timestep too small" at tt and slow:
+a positive-feedback loop of nanoamp devices whose limit nodes jump as it
+regenerates. A C-element without a keeper left its output floating while the
+halves disagreed, and at fast it crept up 0.36 V in 15 us through the leaking
+PMOS stack, so the output stage drew about 1.2 uA. A C-element with the old
+1.3/0.5 pull-down limit under both networks turned only once the late half
+had risen almost to the rail, which on the extracted core at fast left din_b
+6.2 us late after a falling din and 2.2 us after a rising one.
+
+At fast the lo half falls quickly through its unlimited NMOS and couples
+6.6 fF into the hi half, whose high level is held only by a nanoamp limit, so
+din_b can fall slightly before din's mid-crossing. An NMOS limit on the lo
+half would make the halves alike, at 10 um2 more gate on vbns a chain; it was
+tried only in a schematic bench of the chain and is not built.
+
 4. Always-on logic
 ==================
 
@@ -600,6 +640,21 @@ few nanoseconds just before it falls. That kick comes through the output
 stage's gate-drain capacitance as the hold device pulls the first node down
 and the second node rises sharply; rx_clk is already high, so the sampler sees
 no edge from it.
+
+6.6 Gate coupling into the delay stage's bias
+---------------------------------------------
+
+The wider square-up blocks moved vbn3's spine to 0.7 um from gate's, which
+gave 6.4 fF between them (1.7 fF with a 2 um rule). gate falls at every data
+edge just as the delay stage starts to discharge on vbn3, so the delay
+stage's falling delay grew by about 0.7 us and stage_match at fast went to
+1.16 against its 1.06 limit (1.06 with only that capacitor removed from the
+same extracted netlist). The layout script now keeps bias-line spines 2 um
+from other nets' and vbn3's 10 um from gate's, as it already kept o3 apart
+from rx_clk, and stage_match is 0.950, 0.958 and 1.032 at tt, slow and fast.
+The delay stage still kicks vbn3 by 7 to 10 mV through its own limit device
+at every din_b edge, so the row stays sensitive to capacitance that couples
+into vbn3.
 
 7. Model and calibration logic
 ==============================
