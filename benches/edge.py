@@ -4,7 +4,7 @@
 
 import sys
 
-from yamgate import bench, measure, model, sim
+from yamgate import bench, measure, model
 
 RESET_GRACE_S = 1e-6
 
@@ -26,12 +26,10 @@ def main():
     bit_time = 1.0 / bench.TARGET_HZ
     starts = [0.0] + [bench.START_S + index * bit_time for index in range(len(LEVELS) - 1)]
     stop = starts[-1] + bit_time
-    raw = setup.workdir / "edge.raw"
     saves = ["v(din)", "v(rx_clk)", "v(ddin_b)", "v(xcore.gate)"]
-    deck = bench.receive_deck(setup, code, bench.data_points(LEVELS, starts, setup.vdd),
-                              stop, raw, saves, f"first edge at code {code}")
-    sim.run(deck, setup.workdir, name="edge", timeout=bench.RECEIVE_TIMEOUT_S)
-    data = sim.read_raw(raw)
+    data, step = bench.run_receive(setup, code, bench.data_points(LEVELS, starts, setup.vdd),
+                                   stop, saves, f"first edge at code {code}", "edge", log)
+    print(f"step_cap_us = {step * 1e6:g}")
     for name, value in figures(data, setup.vdd, bit_time).items():
         print(f"{name} = {value:.3f}")
 

@@ -49,22 +49,21 @@ def main():
     levels = [0] + bench.PREAMBLE + bench.PATTERN + [bench.PATTERN[-1]] * bench.TAIL_BITS
     starts = [0.0] + [bench.START_S + index * bit_time for index in range(len(levels) - 1)]
     stop = starts[-1] + bit_time
-    raw = setup.workdir / "macro.raw"
     din = bench.data_points(levels, starts, setup.vdd)
     title = f"macro at code {code}, rate {rate_ppm:+.0f} ppm"
     if options.whole:
         prefix, supplies = "x1.", "adc"
         saves = ["v(din)", "v(rx_clk)", "v(rx_data)", "v(x1.ddin_b)",
                  "i(vvdda)", "i(vvddd)", "i(vvddc)"]
+        raw = setup.workdir / "macro.raw"
         deck = bench.macro_deck(setup, code, din, stop, raw, saves, title)
-        timeout = WHOLE_TIMEOUT_S
+        sim.run(deck, setup.workdir, name="macro", timeout=WHOLE_TIMEOUT_S)
+        data = sim.read_raw(raw)
     else:
         prefix, supplies = "", "ad"
         saves = ["v(din)", "v(rx_clk)", "v(rx_data)", "v(ddin_b)", "i(vvdda)", "i(vvddd)"]
-        deck = bench.receive_deck(setup, code, din, stop, raw, saves, title)
-        timeout = bench.RECEIVE_TIMEOUT_S
-    sim.run(deck, setup.workdir, name="macro", timeout=timeout)
-    data = sim.read_raw(raw)
+        data, step = bench.run_receive(setup, code, din, stop, saves, title, "macro", log)
+        print(f"step_cap_us = {step * 1e6:g}")
     time = data["time"]
 
     # bits

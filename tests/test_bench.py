@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from yamgate import bench
+from yamgate import bench, sim
 from yamgate.measure import MeasurementError
 
 VDD = 1.2
@@ -165,9 +165,40 @@ def test_receive_deck_holds_the_code_as_levels(tmp_path):
     assert any(line.split()[-1] == "sg13g2_dfrbp_1" for line in lines if line.startswith("X"))
     assert any(line.split()[-1] == "sg13g2_lgcp_1" for line in lines if line.startswith("X"))
     assert not any(line.split()[-1] in ("ytrim", "yamgate_rx") for line in lines if line.startswith("X"))
-    assert f"tran 20n 0.001 0 {bench.RECEIVE_STEP_S:g}" in deck
+    assert f"tran 20n 0.001 0 {bench.RECEIVE_STEPS_S[0]:g}" in deck
     with pytest.raises(ValueError):
         bench.receive_deck(setup, 256, [(0, 0)], 1e-3, tmp_path / "rx.raw", ["v(din)"], "t")
+
+
+def test_run_receive_tries_the_second_cap_only_after_a_stall(tmp_path, monkeypatch):
+    setup = bench.Setup(header="", netlist="", workdir=tmp_path, vdd=VDD, corner="tt")
+    caps = []
+
+    def stalls_once(deck, workdir, name, timeout):
+        caps.append(float(deck.split("tran 20n")[1].split()[2]))
+        if len(caps) == 1:
+            raise sim.SimulationError("doAnalyses: TRAN:  Timestep too small; time = 0.0035")
+        return {}, ""
+
+    monkeypatch.setattr(sim, "run", stalls_once)
+    monkeypatch.setattr(sim, "read_raw", lambda path: {"time": [0.0, 1.0]})
+    _, step = bench.run_receive(setup, 109, [(0, 0)], 1e-3, ["v(din)"], "t", "rx", log=lambda _: None)
+    assert caps == list(bench.RECEIVE_STEPS_S) and step == bench.RECEIVE_STEPS_S[1]
+
+
+@pytest.mark.parametrize("message", ["Timestep too small", "fatal error in ngspice"])
+def test_run_receive_raises_a_second_stall_or_another_error(tmp_path, monkeypatch, message):
+    setup = bench.Setup(header="", netlist="", workdir=tmp_path, vdd=VDD, corner="tt")
+    calls = []
+
+    def fails(deck, workdir, name, timeout):
+        calls.append(deck)
+        raise sim.SimulationError(message)
+
+    monkeypatch.setattr(sim, "run", fails)
+    with pytest.raises(sim.SimulationError):
+        bench.run_receive(setup, 109, [(0, 0)], 1e-3, ["v(din)"], "t", "rx", log=lambda _: None)
+    assert len(calls) == (len(bench.RECEIVE_STEPS_S) if "small" in message else 1)
 
 
 def test_ytrim_deck_loads_the_code_in_port_order(tmp_path):

@@ -29,7 +29,12 @@ LOAD_START_S = 10e-6
 LOAD_END_S = 16e-6
 RELEASE_S = 20e-6
 MAX_STEP_S = 0.1e-6
-RECEIVE_STEP_S = 0.25e-6
+
+# A step that lands badly on an edge sends the kit's PSP models to NaN and the
+# run stops with "timestep too small" (design notes 1.4 and 5.1). Where it
+# lands moves with the cap, so a stalled receive run is run once more at the
+# second cap, and the bench prints the cap that ran.
+RECEIVE_STEPS_S = (0.25e-6, 0.2e-6)
 START_S = 120e-6
 SAMPLE_SETTLE_S = 2e-6
 
@@ -216,7 +221,7 @@ def code_sources(code, vdd, prefix="c", ramp=None):
     return "\n".join(lines)
 
 
-def receive_deck(setup, code, din_points, stop, raw, saves, title):
+def receive_deck(setup, code, din_points, stop, raw, saves, title, step=RECEIVE_STEPS_S[0]):
     """Every analog block, with the cells of ytrim that switch while data is
     received: the sampler and the ring clock gate.
 
@@ -261,7 +266,29 @@ XCrst      rst_n   0  cparasitic  c=10f
 Cclk   rx_clk   0  {OUTPUT_LOAD_F:g}
 Cdata  rx_data  0  {OUTPUT_LOAD_F:g}
 
-{transient(stop, raw, saves, RECEIVE_STEP_S)}"""
+{transient(stop, raw, saves, step)}"""
+
+
+def stalled(error):
+    return "timestep too small" in str(error).lower()
+
+
+def run_receive(setup, code, din_points, stop, saves, title, name, log=print):
+    """The receive deck's vectors and the step cap that ran, trying the caps
+    of RECEIVE_STEPS_S in turn while a run stalls; any other failure, or a
+    stall at the last cap, is raised."""
+    raw = setup.workdir / f"{name}.raw"
+    for step in RECEIVE_STEPS_S:
+        deck = receive_deck(setup, code, din_points, stop, raw, saves, title, step)
+        try:
+            sim.run(deck, setup.workdir, name=name, timeout=RECEIVE_TIMEOUT_S)
+        except sim.SimulationError as error:
+            if not stalled(error) or step == RECEIVE_STEPS_S[-1]:
+                raise
+            log(f"# {name} stalled at a {step * 1e6:g} us cap: {error}")
+            continue
+        return sim.read_raw(raw), step
+    raise AssertionError("no step cap was tried")
 
 
 # ------------------------------------------------------------------------------
