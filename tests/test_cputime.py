@@ -22,6 +22,9 @@ def test_run_of_names_configuration_bench_and_run():
         "ycore", "match", "tt_sample_3")
     assert cputime.run_of("/p") is None
     assert cputime.run_of("/p/build/signoff/yamgate/spec") is None
+    assert cputime.run_of("/p/build/signoff/yamgate/faults/dac_msb_copied/run/spec/dac/tt_sample_3") == (
+        "yamgate", "fault dac_msb_copied (dac)", "tt_sample_3")
+    assert cputime.run_of("/p/build/signoff/yamgate/faults/dac_msb_copied/run/spice") is None
 
 
 def test_by_bench_sums_runs_and_keeps_the_rest_apart():

@@ -85,11 +85,17 @@ def watch(output, under, period=PERIOD_S, samples=MAX_SAMPLES):
 # ------------------------------------------------------------------------------
 
 def run_of(cwd):
-    """(configuration, bench, run) of a sign-off run folder, or None."""
+    """(configuration, bench, run) of a sign-off run folder, or None. A
+    planted fault's reruns count as a bench of their own."""
     parts = Path(cwd).parts
-    for index in range(len(parts) - 4):
-        if parts[index] == "signoff" and parts[index + 2] == "spec" and index + 4 < len(parts):
-            return parts[index + 1], parts[index + 3], parts[index + 4]
+    for index, part in enumerate(parts):
+        if part != "signoff" or index + 2 >= len(parts):
+            continue
+        config, rest = parts[index + 1], parts[index + 2:]
+        if len(rest) >= 3 and rest[0] == "spec":
+            return config, rest[1], rest[2]
+        if len(rest) >= 6 and rest[0] == "faults" and rest[2:4] == ("run", "spec"):
+            return config, f"fault {rest[1]} ({rest[4]})", rest[5]
     return None
 
 
