@@ -137,14 +137,13 @@ finding with its fix as built.
 |     |          |                                             | crossings keep 2 to 5%, which the step      |                                          |
 |     |          |                                             | limit leaves no room to raise.              |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
-| R19 | minor    | rx_clk's duty cycle was 39% at tt and 34%   | The starving lines are balanced already;    | ring bench (duty_code109_pct), edge      |
-|     |          | at fast, and din to ddin_b took 4.2 us for  | the first ysquare stage trips below mid-    | bench (duty_pct, delay_din_rise_us,      |
-|     |          | a rising and 7.3 us for a falling din edge. | rail (design notes, Section 3.8). Not built | delay_din_fall_us); pending item         |
-|     |          |                                             | yet: on the extracted core the duty cycle   | rx_clk_duty                              |
-|     |          |                                             | is 40%, 45% and 35% at tt, slow and fast    |                                          |
-|     |          |                                             | and din to ddin_b takes 9.0 and 16.3 us at  |                                          |
-|     |          |                                             | tt. The benches print the duty cycle and    |                                          |
-|     |          |                                             | both delays.                                |                                          |
+| R19 | minor    | rx_clk's duty cycle was 39% at tt and 34%   | The first ysquare stage tripped at the NMOS | ring bench (duty_code109_pct), edge      |
+|     |          | at fast, and din to ddin_b took 4.2 us for  | switch's threshold on both edges (design    | bench (duty_pct, delay_din_rise_us,      |
+|     |          | a rising and 7.3 us for a falling din edge. | notes, Section 3.11). It is now two halves  | delay_din_fall_us), datasheet Section 9  |
+|     |          |                                             | tripping at the NMOS threshold and at vdd   |                                          |
+|     |          |                                             | less the PMOS threshold, joined by a        |                                          |
+|     |          |                                             | C-element, so both din polarities and both  |                                          |
+|     |          |                                             | rx_clk phases are delayed alike (R21).      |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 
 4. Findings on the plan for the remaining steps
