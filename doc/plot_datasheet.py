@@ -68,17 +68,20 @@ def plot_first_edge(runs):
     data = sim.read_raw(runs / "edge" / "tt" / "edge.raw")
     time = data["time"]
     vdd = float(np.max(data["v(din)"]))
-    falls = measure.crossings(time, data["v(x1.ddin_b)"], vdd / 2, "fall", "ddin_b")
-    start = falls[falls > 150e-6][0] - 20e-6
+    falls = measure.crossings(time, data["v(ddin_b)"], vdd / 2, "fall", "ddin_b")
+    rises = measure.crossings(time, data["v(ddin_b)"], vdd / 2, "rise", "ddin_b")
+    edges, centres = measure.bit_centres(np.concatenate([falls, rises]), BIT_S)
+    edge = falls[falls > 150e-6][0]
+    centre = centres[np.argmin(np.abs(edges - edge))]
+    start = edge - 20e-6
     stop = start + 2.2 * BIT_S
     shown = (time >= start) & (time <= stop)
-    signals = [("v(din)", "din"), ("v(x1.ddin_b)", "ddin_b"), ("v(x1.xcore.gate)", "gate"),
+    signals = [("v(din)", "din"), ("v(ddin_b)", "ddin_b"), ("v(xcore.gate)", "gate"),
                ("v(rx_clk)", "rx_clk")]
     figure, axes = plt.subplots(len(signals), 1, figsize=(6, 4.2), sharex=True)
-    edge = falls[falls > 150e-6][0]
     for axis, (vector, label) in zip(axes, signals):
         axis.plot((time[shown] - start) * 1e6, data[vector][shown], linewidth=0.8)
-        axis.axvline((edge - start + BIT_S / 2) * 1e6, color="0.6", linewidth=0.6, linestyle="--")
+        axis.axvline((centre - start) * 1e6, color="0.6", linewidth=0.6, linestyle="--")
         axis.set_ylabel(label, fontsize=8)
         axis.set_ylim(-0.1, 1.1 * vdd)
     axes[-1].set_xlabel("time (us); dashed: centre of the delayed bit")
@@ -143,7 +146,8 @@ def plot_release(runs):
         data = waveforms[corner]
         time = data["time"] * 1e6
         current = data["i(vout)"]
-        settled = np.median(current[data["time"] > 1.5e-3])
+        # settled as the deck takes it, 0.8 ms after the release
+        settled = np.interp(0.9e-3, data["time"], current)
         axes[0].plot(time, 100 * current / settled, linewidth=0.8, label=corner)
         axes[1].plot(time, data["v(rx_clk)"], linewidth=0.5, label=corner)
     axes[0].axvline(300, color="0.6", linewidth=0.6, linestyle="--")
