@@ -569,6 +569,37 @@ directly (23 CPU-s), so the deck's cost depends on the sample. A DC sweep of
 the code through B-sources needed gmin stepping at every point as well, and
 the deck keeps one operating point a code.
 
+5.7 Sign-off CPU time
+---------------------
+
+The clean-clone CI run of f317ff1 took 594 CPU-minutes and 5,406 s on an
+idle 8-core machine, against the 200 CPU-minutes that fit CI's 120 minutes on
+2 cores. Its nine receive transients on the whole ``yamgate_rx`` held it above
+(about 40 CPU-minutes each), with a characterisation and two free-running runs
+in every receive run.
+
+The clean-clone run of 6d568f7 (receive benches of note 5.5, plain decks of
+note 5.6, the core before note 3.11), with ``make model-fit``, ``make
+crossed`` and ``make macro-whole`` sharing the machine for most of it, took
+3,404 s and 248 CPU-minutes for ``signoff/yamgate.toml`` with its planted
+faults, by the per-run sampling of ``yamgate/cputime.py``: the six macro runs
+80, ring 24.7, model 23.0, edge 21.9, the model's planted fault 20.9, dac 18.3,
+the DAC fault's 20 samples 17.6, ytrim 14.5, pdrel 8.5 and the rest 18.
+``signoff/ycore.toml`` did not run, because the tt macro run at -0.5% stalled
+at 3.546 ms with "timestep too small" on din at the 0.25 us cap, and first_edge
+missed at fast (11.5%, the old core). A stalled receive run is now run once
+more at a 0.2 us cap (bench.run_receive).
+
+Three more cuts were tried and not kept. The dac deck's operating points go
+through dynamic gmin stepping in five of its twenty samples, at every code;
+seeding every node with a converged solution did not avoid it, a larger
+iteration limit made it slower, and ``noopiter`` saved only a quarter. The
+ytrim deck at a 40 ns cap in place of 20 ns met every check at every corner
+but saved only 7% of its time. Aiming the DAC MSB fault at the slow-silicon
+range crossing, a one-run row, failed: with the MSB short the ring at code 255
+runs slower than the free-running run's length allows, so the run ends in an
+error, which is no catch, and the fault stays on dac_monotonic.
+
 6. Layout of the timing core
 ============================
 
