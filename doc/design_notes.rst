@@ -581,9 +581,10 @@ in every receive run.
 The clean-clone run of 6d568f7 (receive benches of note 5.5, plain decks of
 note 5.6, the core before note 3.11), with ``make model-fit``, ``make
 crossed`` and ``make macro-whole`` sharing the machine for most of it, took
-3,404 s and 248 CPU-minutes for ``signoff/yamgate.toml`` with its planted
-faults, by the per-run sampling of ``yamgate/cputime.py``: the six macro runs
-80, ring 24.7, model 23.0, edge 21.9, the model's planted fault 20.9, dac 18.3,
+3,404 s and 248 CPU-minutes (user and system time of the run), of which the
+per-run sampling of ``yamgate/cputime.py`` charged 245 to the benches of
+``signoff/yamgate.toml`` and its planted faults: the six macro runs 80, ring
+24.7, model 23.0, edge 21.9, the model's planted fault 20.9, dac 18.3,
 the DAC fault's 20 samples 17.6, ytrim 14.5, pdrel 8.5 and the rest 18.
 ``signoff/ycore.toml`` did not run, because the tt macro run at -0.5% stalled
 at 3.546 ms with "timestep too small" on din at the 0.25 us cap, and first_edge
