@@ -40,7 +40,7 @@ def errors_by_run(fit, error_pct, rate_ppm):
     found = {}
     first = 0
     for run, packet in zip(RUNS, packets):
-        starts = [bench.START_S + (first + index) * bit_time for index in range(len(packet))]
+        starts = [model.PACKET_START_S + (first + index) * bit_time for index in range(len(packet))]
         found[run] = measure.bit_errors(samples, starts, bit_time, packet, delay)
         first += len(packet)
     return found

@@ -35,7 +35,14 @@ MAX_STEP_S = 0.1e-6
 # lands moves with the cap, so a stalled receive run is run once more at the
 # second cap, and the bench prints the cap that ran.
 RECEIVE_STEPS_S = (0.25e-6, 0.2e-6)
-START_S = 120e-6
+# pd is held while the supplies come up and released at PD_RELEASE_S, as the
+# SoC powers the macro up; its release branch then brings the bias lines back
+# within the 200 us that pd_release_dac and pd_release_period hold, so data
+# starts after that. Ramped up with pd low, the ring at slow stayed starved
+# until about 300 us, because vbp falls from the rail through the iin/4 leg
+# alone.
+PD_RELEASE_S = 5e-6
+START_S = 220e-6
 SAMPLE_SETTLE_S = 2e-6
 
 # the whole receiver on the extracted core takes 30 to 40 CPU-minutes, the
@@ -122,13 +129,16 @@ def receive_inputs(setup, din_points):
     rst_n low while vddd comes up, pd and cal_en low."""
     vdd = setup.vdd
     reset = pwl([(0, 0), (RESET_END_S, 0), (RESET_END_S + LOGIC_EDGE_S, vdd)])
+    power_down = pwl([(0, 0), (SUPPLY_RAMP_S, vdd), (PD_RELEASE_S, vdd),
+                      (PD_RELEASE_S + LOGIC_EDGE_S, 0)])
     standby = pwl([(0, 0), (SUPPLY_RAMP_S, vdd), (RELEASE_S, vdd), (RELEASE_S + LOGIC_EDGE_S, 0)])
     return f"""* data from the comparator, real edges through its output resistance
 Vdin   din_src  0  {pwl(din_points)}
 Rdin   din_src  din  {SOURCE_OHM:g}
 
-* standby until the reference runs and the code is held, then receive
-Vpd    pd_src    0  0
+* power-down while the supplies come up, standby until the code is held,
+* then receive
+Vpd    pd_src    0  {power_down}
 Rpd    pd_src    pd  {LOGIC_OHM:g}
 Vstby  stby_src  0  {standby}
 Rstby  stby_src  stby  {LOGIC_OHM:g}

@@ -485,6 +485,9 @@ SEARCH_BENCH = sim.ROOT / "model" / "search_tb.sv"
 PACKET_BENCH = sim.ROOT / "model" / "packet_tb.sv"
 YCAL_SOURCE = sim.ROOT / "rtl" / "ycal.sv"
 
+# first bit of a packet, START_NS of model/packet_tb.sv
+PACKET_START_S = 120e-6
+
 
 def run_icarus(sources, workdir, name, plusargs):
     """Compile and run one Icarus bench; its printed lines come back."""
@@ -549,7 +552,7 @@ def receive(fit_path, fit, code, bits, workdir, rate_ppm=0.0, name="model_packet
     """Bit errors of a pattern sent through the model at a code."""
     bit_time = 1.0 / (bench.TARGET_HZ * (1.0 + rate_ppm * 1e-6))
     samples = receive_samples(fit_path, code, bits, workdir, rate_ppm, name)
-    starts = [bench.START_S + index * bit_time for index in range(len(bits))]
+    starts = [PACKET_START_S + index * bit_time for index in range(len(bits))]
     return measure.bit_errors(samples, starts, bit_time, bits, data_delay(fit, code))
 
 
