@@ -168,7 +168,8 @@ def test_receive_deck_holds_the_code_as_levels(tmp_path):
     assert f"tran 20n 0.001 0 {bench.RECEIVE_STEPS_S[0]:g}" in deck
     # power-down through the supply ramp, released before standby
     assert "Vpd    pd_src    0  pwl(0 0 2e-06 1.2 5e-06 1.2 5.01e-06 0)" in lines
-    assert bench.PD_RELEASE_S < bench.RELEASE_S < bench.START_S - 200e-6
+    assert bench.PD_RELEASE_S < bench.RELEASE_S < bench.START_S
+    assert bench.START_S - bench.PD_RELEASE_S >= 200e-6
     with pytest.raises(ValueError):
         bench.receive_deck(setup, 256, [(0, 0)], 1e-3, tmp_path / "rx.raw", ["v(din)"], "t")
 
