@@ -347,13 +347,7 @@ Xgate    gclk    rx_clk    0       vdda    0     sg13g2_lgcp_1
 .option autostop
 .meas tran ring_edge_last when v(rx_clk)={vdd / 2:g} rise={last_edge}
 
-.control
-save v(rx_clk)
-tran 20n {stop:.9g} 0 {RING_STEP_S:g}
-write {raw} v(rx_clk)
-.endc
-.end
-"""
+{transient(stop, raw, ["v(rx_clk)"], RING_STEP_S)}"""
 
 
 def nodeset(vdd):
@@ -443,13 +437,7 @@ Vlow   low_src  0  0
 
 X1  {pins}  ytrim
 
-.control
-save i(vvddd)
-tran 20n {YTRIM_STOP_S:.9g} 0 {YCAL_STEP_S:g}
-write {raw} i(vvddd)
-.endc
-.end
-"""
+{transient(YTRIM_STOP_S, raw, ["i(vvddd)"], YCAL_STEP_S)}"""
 
 
 def ytrim_static_current(setup, code):
@@ -496,13 +484,7 @@ X1  cal_en ref_clk ring_clk {' '.join(outputs)} vddc 0  ycal
 * ytrim's mux and strobe inputs
 {loads}
 
-.control
-save i(vvddc)
-tran 20n {YCAL_STOP_S:.9g} 0 {YCAL_STEP_S:g}
-write {raw} i(vvddc)
-.endc
-.end
-"""
+{transient(YCAL_STOP_S, raw, ["i(vvddc)"], YCAL_STEP_S)}"""
 
 
 def ycal_idle_current(setup):
