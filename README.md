@@ -99,8 +99,8 @@ under ten mismatch samples (stage_match_mismatch, 0.70 to 1.25), with a
 planted layout fault aimed at it.
 
 The drift of a code trimmed once is large: at a fixed code the ring runs 3.6
-to 3.8% faster per 10 K and 0.7 to 1.0% slower per 10 mV (`make drift`,
-`doc/drift.rst`), so a 12-bit run holds for only about 3.5 K or 15 to 20 mV of
+to 3.8% faster per 10 K and 0.7 to 1.0% slower per 10 mV (`make drift` on
+c849abc, before the square-up change, `doc/drift.rst`), so a 12-bit run holds for only about 3.5 K or 15 to 20 mV of
 change after the trim. This is finding R20 of the design review, and it stands
 in `signoff/pending`.
 
@@ -151,8 +151,8 @@ stock OpenROAD flow, `make model-fit` rewrites the committed model fits
 clean run against frequency error and rate offset (`doc/run_length.rst`),
 `make drift` records the drift of a fixed code with supply and temperature
 (`doc/drift.rst`), `make crossed` runs the shortest bench of each block at the
-crossed corners (`doc/crossed_corners.rst`, last made on bd032f4, before the
-held-code repairs), `make tables` rebuilds the gm/ID and stage-delay tables,
+crossed corners (`doc/crossed_corners.rst`, last made on 7c5a995 with the
+balanced core: every judged row met at every crossing), `make tables` rebuilds the gm/ID and stage-delay tables,
 `make sizes` prints the first-cut sizes, and `make unit` runs the unit tests
 alone. `python3 doc/plot_datasheet.py` and `python3 doc/make_datasheet.py RUNS
 COMMIT` remake the datasheet's plots and figures from a sign-off run. While
