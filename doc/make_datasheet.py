@@ -61,7 +61,7 @@ FIELD = re.compile(r"\{\{([^{}]+)\}\}")
 # a printed figure, or an average measure with its interval
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)"
                     r"(?:\s+from=\s*\S+\s+to=\s*\S+)?\s*$", re.MULTILINE)
-LOGS = ("command.log", "run.log")
+LOGS = ("command.log", "run.log", "post.log")
 
 
 class MissingFigure(KeyError):

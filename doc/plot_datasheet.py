@@ -123,8 +123,8 @@ def release_waveforms(corner):
     lines = (sim.ROOT / "benches" / "pdrel.sp").read_text().splitlines()
     params = {}
     for line in lines:
-        match = re.match(r"\.param\s+(\w+)=(\S+)$", line)
-        if match and not match.group(2).startswith("{"):
+        match = re.match(r"\.param\s+(\w+)=(.+?)\s*$", line)
+        if match:
             params[match.group(1)] = spice_value(match.group(2), params)
     analysis = next(line for line in lines if line.startswith(".tran"))
     step, stop, _, cap = re.match(r"\.tran\s+(\S+)\s+(\{[^}]*\}|\S+)\s+(\S+)\s+(\S+)",

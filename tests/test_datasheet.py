@@ -28,6 +28,15 @@ def runs(tmp_path):
     return tmp_path
 
 
+def test_post_script_figures_join_their_deck_run(runs):
+    deck = runs / "pdcur" / "tt_temp_70"
+    deck.mkdir(parents=True)
+    (deck / "run.log").write_text("analog_na           =  1.23751e+00\n")
+    (deck / "post.log").write_text("ycal_na = 205.558\n")
+    figures = make_datasheet.collect(runs)["pdcur/tt_temp_70"]
+    assert figures == {"analog_na": pytest.approx(1.23751), "ycal_na": pytest.approx(205.558)}
+
+
 def test_fill_known_answer(runs):
     figures = make_datasheet.collect(runs)
     text = make_datasheet.fill("code {{macro/slow_rate_ppm_5000:code:.0f}}, "
