@@ -601,6 +601,28 @@ range crossing, a one-run row, failed: with the MSB short the ring at code 255
 runs slower than the free-running run's length allows, so the run ends in an
 error, which is no catch, and the fault stays on dac_monotonic.
 
+The clean-clone run of 1592cfd (balanced core, receive runs that hold pd
+through the supply ramp and start their data at 220 us) ended in SIGNOFF PASS
+for both configurations in 3,178 s and 301 CPU-minutes, with a plot script
+and one edge run sharing the machine for part of it. The six macro runs took
+104 CPU-minutes, 12.5 to 13.3 of each in the receive transient; the edge runs
+29.6, the ring deck 29.4, the model bench 26.0 and its planted fault 23.1,
+the dac deck and its fault 33.3, ytrim 14.2 and the match deck with its fault
+10.8. Against the run of 6d568f7 the macro runs grew by 24 CPU-minutes and
+the edge runs by 8: the split square-up stages add 27 transistors on the
+most active nodes of every chain, and the data starts 100 us later. The
+budget of 200 CPU-minutes is missed, so a 2-core machine would need about
+150 minutes for the sign-off.
+
+Ramped up with pd low, the bias lines came back only through the iin/4 legs,
+and at slow the ring stayed starved until about 300 us: the edge run at slow
+saw no ddin_b edge for the din edges at 120 and 220 us, so its first judged
+run of zeros looked one bit long and was judged 8.5% off its centre. The
+receive benches now hold pd while the supplies come up and release it at
+5 us, as the SoC powers the macro up, so the release branch brings the lines
+back, and data starts 215 us after the release, inside the 200 us that the
+power-down release rows hold. The same edge run then gave 2.9%.
+
 6. Layout of the timing core
 ============================
 

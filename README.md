@@ -80,18 +80,29 @@ limit in percent of the limit at the worst corner.
 | held_code | max 0 checks | 0 | 0 | 0 | met | schematic with ycal's ports driven |
 <!-- end of results -->
 
-The table comes from the clean-clone CI run of commit f317ff1
+The table comes from the clean-clone CI run of commit 1592cfd
 (`env HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-21), which ended in
 SIGNOFF PASS for `signoff/yamgate.toml` and for `signoff/ycore.toml`, with
-every planted fault caught. The commits after it change the documents, the
-pending list and the datasheet's figure filler, rename one keyword
-argument of `model.packet` (its lead-in bits are now its head), and route the
-model's Icarus runs through the logic benches' helper (`yamgate/icarus.py`);
-the unit tests, the logic benches and the model's search at the three fits
-(codes 108, 159 and 59, as in the run) ran on them, the sign-off did not. Stretch rows gate nothing:
-standby_power misses its 60 nW, and the others state their figures. The
-jitter row is an estimate from .noise, because ngspice has no periodic noise
-analysis.
+every planted fault caught. The receive benches (macro, edge) simulate every
+analog block with the sampler and the ring clock gate, and present the held
+code to the DAC as ytrim's output levels; ytrim's static current and ycal's
+idle current come from short transients of their own netlists and are added
+to rx_power. The whole receiver with every cell of ytrim is kept as `make
+macro-whole` (0 bit errors, 199.2 nW at tt on bbce55c, datasheet Section 8).
+The commits after the run move three decks' control blocks into the shared
+helper (the decks' text is unchanged), let the datasheet filler read the post
+scripts' logs and mend the release plot; the unit tests ran on them, the
+sign-off did not. Stretch rows gate nothing: standby_power misses its 60 nW,
+and the others state their figures. The jitter row is an estimate from
+.noise, because ngspice has no periodic noise analysis.
+
+The first sampling edge is judged against the centre of the delayed bit it
+samples, the midpoint of its two ddin_b edges for a one-bit run. With the
+square-up chains' first stage split into two halves of opposite trip points
+(design notes, Section 3.11), din reaches ddin_b in 9.05 and 9.20 us at tt,
+9.56 and 9.34 us at slow and 7.93 and 9.23 us at fast for a rising and a
+falling din, and rx_clk is high for 51.4%, 51.3% and 52.2% of a period (edge
+bench of the same run).
 
 `signoff/ycore.toml` holds the drawn core's own rows: the delay stage's
 match to a ring stage at a fixed bias (stage_match, 0.82 to 1.06) and the same
@@ -131,18 +142,49 @@ The tests, the unit tests and then the whole sign-off:
 above are present, rebuilds the gm/ID tables (`make build`), the GDS
 (`make layout`) and ycal's netlist (`make synth`), and runs `make test`.
 
-The clean-clone CI run of f317ff1 on an otherwise idle 8-core machine took
-5406 s of wall time and 594 CPU-minutes (user and system time of the run,
-from `time`), against a budget of 35 minutes and 150 CPU-minutes. The nine
-receive transients on the extracted core hold it above: each macro run took
-48 to 50 minutes of wall time (about 6 of them for the model's
-characterisation and two free-running runs, the rest for the 3.9 ms receive
-transient at a 0.1 us step cap), each edge run 27 to 28, the ring deck 15 to
-21, the model bench 9 to 11, the three planted faults 17 minutes together, and
-everything else under 7; the flow took 3. On a 2-core machine the sign-off
-would take longer than CI's limit of 120 minutes. The budget stays open in
-`signoff/pending`, with the trials on the receive transient's cost in the
-design notes (Section 5.1).
+### Sign-off CPU time
+
+The clean-clone CI run of 1592cfd took 3178 s of wall time on 8 cores and 301
+CPU-minutes (user and system time of the run, from `times`), against CI's
+limit of 120 minutes and a budget of 200 CPU-minutes that aims at 150; the
+machine also ran a short plot script and one edge check for part of the run.
+`.ci/run` samples every process by the run folder it works in
+(`yamgate/cputime.py`) and prints the table below, each bench summed over its
+corners and samples, and each planted fault's reruns apart.
+
+| Configuration | Bench | Runs | CPU-minutes |
+|---|---|---|---|
+| yamgate | macro | 6 | 103.8 |
+| yamgate | edge | 3 | 29.6 |
+| yamgate | ring | 3 | 29.4 |
+| yamgate | model | 3 | 26.0 |
+| yamgate | fault dac_offset_units (model) | 3 | 23.1 |
+| yamgate | fault dac_msb_copied (dac) | 20 | 17.0 |
+| yamgate | dac | 20 | 16.3 |
+| yamgate | ytrim | 3 | 14.2 |
+| yamgate | pdrel | 3 | 10.5 |
+| ycore | match | 13 | 8.6 |
+| yamgate | pdcur | 1 | 4.4 |
+| yamgate | startup | 26 | 4.0 |
+| yamgate | flow | 1 | 2.9 |
+| yamgate | range | 2 | 2.2 |
+| ycore | fault ycore_ddly_edge_strap (match) | 3 | 2.2 |
+| yamgate | standby | 1 | 1.2 |
+| yamgate | jitter | 3 | 0.4 |
+| yamgate | cal_tb and the ycal fault (reset_tb ran shorter than one sample) | 2 | 0.1 |
+| | builds, unit tests, DRC and the benches' own Python | | 2.5 |
+| | sampled in all | | 298.5 |
+
+On a 2-core machine `signoff run` keeps two benches running, so the sign-off
+takes about its CPU time over two, 150 minutes, which is longer than its
+longest chain (one macro run, about 17 CPU-minutes), and longer than CI's 120
+minutes: the sign-off would not finish there. The clean-clone run of f317ff1
+took 594 CPU-minutes; the receive benches without ytrim's static cells, the
+shorter free-running runs and decks and the calibration without edge times
+cut it, while the balanced square-up chains (27 more transistors on the most
+active nodes) and the receive runs' 100 us later start added back. The
+attempts are recorded in the design notes (Sections 5.5 to 5.7), and the
+budget stays open in `signoff/pending`.
 
 Other targets, outside the sign-off: `make macro-whole` receives the macro bench's pattern at +0.5% rate on the whole `yamgate_rx`, every cell of ytrim included, at tt on the extracted core, `make logic` runs the calibration
 testbench and the reset test in Icarus, `make flow` takes ycal through the
