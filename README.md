@@ -140,7 +140,9 @@ The tests, the unit tests and then the whole sign-off:
 
 `.ci/run` installs make and patch, runs `make setup`, checks that the tools
 above are present, rebuilds the gm/ID tables (`make build`), the GDS
-(`make layout`) and ycal's netlist (`make synth`), and runs `make test`.
+(`make layout`) and ycal's netlist (`make synth`), and runs `make test`
+while `yamgate/cputime.py` samples the CPU time of every sign-off run, which
+it prints at the end with the run's wall and CPU time.
 
 ### Sign-off CPU time
 
