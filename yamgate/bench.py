@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from yamgate import measure, sim
+from yamgate import measure, netlist, sim
 
 TARGET_HZ = 10e3
 RESET_CODE = 109
@@ -50,6 +50,7 @@ SAMPLE_SETTLE_S = 2e-6
 RECEIVE_TIMEOUT_S = 4200
 
 # ytrim holding a code
+YTRIM_SPICE = sim.ROOT / "spice" / "ytrim.spice"
 YTRIM_STOP_S = 30e-6
 YTRIM_WINDOW_S = 10e-6
 
@@ -124,11 +125,21 @@ def data_points(levels, starts, vdd, edge=DATA_EDGE_S):
     return points
 
 
+def reset_pulse(vdd):
+    """rst_n, low while the supplies come up."""
+    return pwl([(0, 0), (RESET_END_S, 0), (RESET_END_S + LOGIC_EDGE_S, vdd)])
+
+
+def load_pulse(vdd):
+    """trim_load, one strobe after the reset."""
+    return pwl([(0, 0), (LOAD_START_S, 0), (LOAD_START_S + LOGIC_EDGE_S, vdd),
+                (LOAD_END_S - LOGIC_EDGE_S, vdd), (LOAD_END_S, 0)])
+
+
 def receive_inputs(setup, din_points):
     """din through the comparator's resistance, standby until RELEASE_S,
     rst_n low while vddd comes up, pd and cal_en low."""
     vdd = setup.vdd
-    reset = pwl([(0, 0), (RESET_END_S, 0), (RESET_END_S + LOGIC_EDGE_S, vdd)])
     power_down = pwl([(0, 0), (SUPPLY_RAMP_S, vdd), (PD_RELEASE_S, vdd),
                       (PD_RELEASE_S + LOGIC_EDGE_S, 0)])
     standby = pwl([(0, 0), (SUPPLY_RAMP_S, vdd), (RELEASE_S, vdd), (RELEASE_S + LOGIC_EDGE_S, 0)])
@@ -144,7 +155,7 @@ Vstby  stby_src  0  {standby}
 Rstby  stby_src  stby  {LOGIC_OHM:g}
 Vcal   cal_src   0  0
 Rcal   cal_src   cal_en  {LOGIC_OHM:g}
-Vrst   rst_src   0  {reset}
+Vrst   rst_src   0  {reset_pulse(vdd)}
 Rrst   rst_src   rst_n  {LOGIC_OHM:g}"""
 
 
@@ -178,8 +189,6 @@ def macro_deck(setup, code, din_points, stop, raw, saves, title):
     """
     vdd = setup.vdd
     supply = pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])
-    load = pwl([(0, 0), (LOAD_START_S, 0), (LOAD_START_S + LOGIC_EDGE_S, vdd),
-                (LOAD_END_S - LOGIC_EDGE_S, vdd), (LOAD_END_S, 0)])
     calibration = [f"cal_code{bit}" for bit in range(8)] + ["cal_load"]
     idle = "\n".join(f"Rcal{index}  cal_low  {name}  {LOGIC_OHM:g}"
                      for index, name in enumerate(calibration))
@@ -207,7 +216,7 @@ Vcallow  cal_low  0  0
 
 * held code through trim_in and trim_load
 {code_sources(code, vdd, prefix="trim_in", ramp=SUPPLY_RAMP_S)}
-Vload  load_src  0  {load}
+Vload  load_src  0  {load_pulse(vdd)}
 Rload  load_src  trim_load  {LOGIC_OHM:g}
 
 X1  {pins}  yamgate_rx
@@ -288,17 +297,20 @@ def run_receive(setup, code, din_points, stop, saves, title, name, log=print):
     of RECEIVE_STEPS_S in turn while a run stalls; any other failure, or a
     stall at the last cap, is raised."""
     raw = setup.workdir / f"{name}.raw"
-    for step in RECEIVE_STEPS_S:
+
+    def attempt(step):
         deck = receive_deck(setup, code, din_points, stop, raw, saves, title, step)
+        sim.run(deck, setup.workdir, name=name, timeout=RECEIVE_TIMEOUT_S)
+        return sim.read_raw(raw), step
+
+    for step in RECEIVE_STEPS_S[:-1]:
         try:
-            sim.run(deck, setup.workdir, name=name, timeout=RECEIVE_TIMEOUT_S)
+            return attempt(step)
         except sim.SimulationError as error:
-            if not stalled(error) or step == RECEIVE_STEPS_S[-1]:
+            if not stalled(error):
                 raise
             log(f"# {name} stalled at a {step * 1e6:g} us cap: {error}")
-            continue
-        return sim.read_raw(raw), step
-    raise AssertionError("no step cap was tried")
+    return attempt(RECEIVE_STEPS_S[-1])
 
 
 # ------------------------------------------------------------------------------
@@ -406,16 +418,10 @@ def ytrim_deck(setup, code, raw):
     sampler's clock and data still."""
     vdd = setup.vdd
     supply = pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])
-    reset = pwl([(0, 0), (RESET_END_S, 0), (RESET_END_S + LOGIC_EDGE_S, vdd)])
-    load = pwl([(0, 0), (LOAD_START_S, 0), (LOAD_START_S + LOGIC_EDGE_S, vdd),
-                (LOAD_END_S - LOGIC_EDGE_S, vdd), (LOAD_END_S, 0)])
     low = ["rx_clk", "ddin_b", "cal_en", "ref_clk", "cal_load"] + [f"cal_code{bit}" for bit in range(8)]
     lows = "\n".join(f"Rlow{index}  low_src  {name}  {LOGIC_OHM:g}" for index, name in enumerate(low))
-    pins = ("rx_clk ddin_b rx_data " + " ".join(f"trim_in{bit}" for bit in range(8))
-            + " trim_load rst_n " + " ".join(f"trim_out{bit}" for bit in range(8))
-            + " cal_en ref_clk " + " ".join(f"c{bit}" for bit in range(8)) + " "
-            + " ".join(f"cal_code{bit}" for bit in range(8))
-            + " cal_load cal_ref_clk cal_ring_clk vddd vddc 0")
+    ports, _ = netlist.read_subckt(YTRIM_SPICE.read_text(), "ytrim")
+    pins = " ".join("0" if port == "vss" else port for port in ports)
     return f"""ytrim static current at code {code}
 {setup.header}
 {setup.netlist}
@@ -425,9 +431,9 @@ Vvddd  vddd  0  {supply}
 Vvddc  vddc  0  {supply}
 
 * rst_n low while vddd comes up, then the code through trim_in and trim_load
-Vrst   rst_src   0  {reset}
+Vrst   rst_src   0  {reset_pulse(vdd)}
 Rrst   rst_src   rst_n  {LOGIC_OHM:g}
-Vload  load_src  0  {load}
+Vload  load_src  0  {load_pulse(vdd)}
 Rload  load_src  trim_load  {LOGIC_OHM:g}
 {code_sources(code, vdd, prefix="trim_in", ramp=SUPPLY_RAMP_S)}
 

@@ -21,6 +21,7 @@ import json
 import os
 import signal
 import sys
+import time
 from collections import defaultdict
 from pathlib import Path
 
@@ -67,7 +68,6 @@ def sample(seen, under):
 
 def watch(output, under, period=PERIOD_S, samples=MAX_SAMPLES):
     """Sample until SIGTERM or the sample count, then write the records."""
-    import time
     seen = {}
     stopped = []
     signal.signal(signal.SIGTERM, lambda *_: stopped.append(True))
