@@ -90,9 +90,10 @@ idle current come from short transients of their own netlists and are added
 to rx_power. The whole receiver with every cell of ytrim is kept as `make
 macro-whole` (0 bit errors, 199.2 nW at tt on bbce55c, datasheet Section 8).
 The commits after the run move three decks' control blocks into the shared
-helper (the decks' text is unchanged), let the datasheet filler read the post
-scripts' logs and mend the release plot; the unit tests ran on them, the
-sign-off did not. Stretch rows gate nothing: standby_power misses its 60 nW,
+helper, take the ytrim deck's ports from `spice/ytrim.spice` and build the
+reset and load pulses once (the generated decks were compared byte for byte
+with those of the run), let the datasheet filler read the post scripts' logs
+and mend the release plot; the unit tests ran on them, the sign-off did not. Stretch rows gate nothing: standby_power misses its 60 nW,
 and the others state their figures. The jitter row is an estimate from
 .noise, because ngspice has no periodic noise analysis.
 
