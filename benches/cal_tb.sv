@@ -64,6 +64,13 @@ module cal_tb;
   wire       model_rx_data;
   wire       cal_ref_clk;
   wire       cal_ring_clk;
+  wire       search_mode;
+  wire       gated_track;
+  wire [7:0] gated_held;
+  wire       gated_rx_data;
+  wire       gated_stby;
+  wire       gated_pd;
+  reg        track = 1'b0;
 
   wire [7:0] core_code;
   wire       core_load;
@@ -74,6 +81,11 @@ module cal_tb;
   wire       vddc_cal_en   = vddc_on ? cal_en       : 1'bx;
   wire       vddc_ref_clk  = vddc_on ? cal_ref_clk  : 1'bx;
   wire       vddc_ring_clk = vddc_on ? cal_ring_clk : 1'bx;
+  wire       vddc_track    = vddc_on ? gated_track  : 1'bx;
+  wire [7:0] vddc_held     = vddc_on ? gated_held   : 8'bx;
+  wire       vddc_rx_data  = vddc_on ? gated_rx_data : 1'bx;
+  wire       vddc_stby     = vddc_on ? gated_stby   : 1'bx;
+  wire       vddc_pd       = vddc_on ? gated_pd     : 1'bx;
   wire [7:0] cal_code      = vddc_on ? core_code    : 8'bx;
   wire       cal_load      = vddc_on ? core_load    : 1'bx;
   wire       cal_done      = vddc_on ? core_done    : 1'bx;
@@ -81,8 +93,13 @@ module cal_tb;
 
   ycal u_cal (
     .cal_en      (vddc_cal_en),
+    .track       (vddc_track),
     .ref_clk     (vddc_ref_clk),
     .ring_clk    (vddc_ring_clk),
+    .held_code   (vddc_held),
+    .rx_data     (vddc_rx_data),
+    .stby        (vddc_stby),
+    .pd          (vddc_pd),
     .cal_code    (core_code),
     .cal_load    (core_load),
     .cal_done    (core_done),
@@ -98,18 +115,27 @@ module cal_tb;
     .rst_n        (rst_n),
     .trim_out     (trim_out),
     .cal_en       (cal_en),
+    .track        (track),
+    .stby         (stby),
+    .pd           (pd),
+    .search       (search_mode),
     .ref_clk      (ref_clk),
     .c            (c),
     .cal_code     (cal_code),
     .cal_load     (cal_load),
     .cal_ref_clk  (cal_ref_clk),
-    .cal_ring_clk (cal_ring_clk)
+    .cal_ring_clk (cal_ring_clk),
+    .cal_track    (gated_track),
+    .cal_held     (gated_held),
+    .cal_rx_data  (gated_rx_data),
+    .cal_stby     (gated_stby),
+    .cal_pd       (gated_pd)
   );
 
   yamgate_model u_model (
     .din     (din),
     .code    (c),
-    .cal_en  (cal_en),
+    .cal_en  (search_mode),
     .stby    (stby),
     .pd      (pd),
     .rx_clk  (rx_clk),
@@ -270,6 +296,17 @@ module cal_tb;
     force u_cal.ready           = 'x;
     force u_cal.silence         = 'x;
     force u_cal.ref_lost        = 'x;
+    force u_cal.slot_low        = 'x;
+    force u_cal.slot_high       = 'x;
+    force u_cal.busy            = 'x;
+    force u_cal.awake_sync      = 'x;
+    force u_cal.data_sync       = 'x;
+    force u_cal.data_last       = 'x;
+    force u_cal.stby_sync       = 'x;
+    force u_cal.pd_sync         = 'x;
+    force u_cal.spoiled         = 'x;
+    force u_cal.wake_sync       = 'x;
+    force u_cal.ring_awake      = 'x;
     #(CUT_NS);
     release u_cal.ref_reset_sync;
     release u_cal.ring_reset_sync;
@@ -292,6 +329,17 @@ module cal_tb;
     release u_cal.ready;
     release u_cal.silence;
     release u_cal.ref_lost;
+    release u_cal.slot_low;
+    release u_cal.slot_high;
+    release u_cal.busy;
+    release u_cal.awake_sync;
+    release u_cal.data_sync;
+    release u_cal.data_last;
+    release u_cal.stby_sync;
+    release u_cal.pd_sync;
+    release u_cal.spoiled;
+    release u_cal.wake_sync;
+    release u_cal.ring_awake;
     #1000 vddc_on = 1'b1;
     #(3 * REF_PERIOD_NS);
     hold_watch = 1'b0;

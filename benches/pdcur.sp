@@ -31,6 +31,7 @@ Vstby  stby_src  0  pwl(0 0 2u {vdd} 20u {vdd} 20.01u 0)
 Rstby  stby_src  stby  10k
 Vcal   cal_src   0  0
 Rcal   cal_src   cal_en  10k
+Rtrk   cal_src   track   10k
 Vref   ref_src   0  0
 Rref   ref_src   ref_clk  10k
 
@@ -73,11 +74,28 @@ Rload  load_src  trim_load  10k
 * ------------------------------------------------------------------------------
 * Macro and its loads
 * ------------------------------------------------------------------------------
-X1  din pd stby cal_en rst_n
+X1  din pd stby cal_en track rst_n
 +   trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 trim_load
 +   trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
 +   ref_clk cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_code6 cal_code7
-+   cal_load cal_ref_clk cal_ring_clk rx_clk rx_data vdda vddd vddc 0  yamgate_rx
++   cal_load cal_ref_clk cal_ring_clk cal_track
++   cal_held0 cal_held1 cal_held2 cal_held3 cal_held4 cal_held5 cal_held6 cal_held7
++   cal_rx_data cal_stby cal_pd rx_clk rx_data vdda vddd vddc 0  yamgate_rx
+
+* ycal's inputs on the levels that ytrim gates with cal_en
+Ctrk    cal_track    0  2f
+Chld0   cal_held0    0  2f
+Chld1   cal_held1    0  2f
+Chld2   cal_held2    0  2f
+Chld3   cal_held3    0  2f
+Chld4   cal_held4    0  2f
+Chld5   cal_held5    0  2f
+Chld6   cal_held6    0  2f
+Chld7   cal_held7    0  2f
+Cgdat   cal_rx_data  0  2f
+Cgsby   cal_stby     0  2f
+Cgpd    cal_pd       0  2f
+
 
 Cclk   rx_clk   0  10f
 Cdata  rx_data  0  10f

@@ -12,7 +12,7 @@ module reset_tb;
   localparam real    RESET_NS   = 10e3;
   localparam real    SAMPLE_NS  = 10e3;
   localparam integer SAMPLES    = 50;
-  localparam integer OUTPUTS    = 30;
+  localparam integer OUTPUTS    = 43;
 
   // ---------------------------------------------------------------------------
   // Stimulus
@@ -27,6 +27,7 @@ module reset_tb;
   reg       trim_load = 1'bx;
   reg [7:0] trim_in   = 8'bx;
   reg       ref_clk   = 1'bx;
+  reg       track     = 1'bx;
 
   // ---------------------------------------------------------------------------
   // Design
@@ -43,11 +44,22 @@ module reset_tb;
   wire       model_rx_data;
   wire       cal_ref_clk;
   wire       cal_ring_clk;
+  wire       search;
+  wire       cal_track;
+  wire [7:0] cal_held;
+  wire       cal_rx_data;
+  wire       cal_stby;
+  wire       cal_pd;
 
   ycal u_cal (
     .cal_en      (cal_en),
+    .track       (cal_track),
     .ref_clk     (cal_ref_clk),
     .ring_clk    (cal_ring_clk),
+    .held_code   (cal_held),
+    .rx_data     (cal_rx_data),
+    .stby        (cal_stby),
+    .pd          (cal_pd),
     .cal_code    (cal_code),
     .cal_load    (cal_load),
     .cal_done    (cal_done),
@@ -63,18 +75,27 @@ module reset_tb;
     .rst_n        (rst_n),
     .trim_out     (trim_out),
     .cal_en       (cal_en),
+    .track        (track),
+    .stby         (stby),
+    .pd           (pd),
+    .search       (search),
     .ref_clk      (ref_clk),
     .c            (c),
     .cal_code     (cal_code),
     .cal_load     (cal_load),
     .cal_ref_clk  (cal_ref_clk),
-    .cal_ring_clk (cal_ring_clk)
+    .cal_ring_clk (cal_ring_clk),
+    .cal_track    (cal_track),
+    .cal_held     (cal_held),
+    .cal_rx_data  (cal_rx_data),
+    .cal_stby     (cal_stby),
+    .cal_pd       (cal_pd)
   );
 
   yamgate_model u_model (
     .din     (din),
     .code    (c),
-    .cal_en  (cal_en),
+    .cal_en  (search),
     .stby    (stby),
     .pd      (pd),
     .rx_clk  (rx_clk),
@@ -85,11 +106,18 @@ module reset_tb;
   // ---------------------------------------------------------------------------
   // Output bits
   // ---------------------------------------------------------------------------
-  wire [OUTPUTS-1:0] outputs = {cal_code, cal_load, cal_done, cal_timeout, trim_out, c,
+  wire [OUTPUTS-1:0] outputs = {cal_held, cal_track, cal_rx_data, cal_stby, cal_pd, search,
+                                cal_code, cal_load, cal_done, cal_timeout, trim_out, c,
                                 rx_data, cal_ref_clk, cal_ring_clk};
 
   function automatic string bit_name(input integer index);
-    if (index >= 22)      bit_name = $sformatf("cal_code[%0d]", index - 22);
+    if (index >= 35)      bit_name = $sformatf("cal_held[%0d]", index - 35);
+    else if (index == 34) bit_name = "cal_track";
+    else if (index == 33) bit_name = "cal_rx_data";
+    else if (index == 32) bit_name = "cal_stby";
+    else if (index == 31) bit_name = "cal_pd";
+    else if (index == 30) bit_name = "search";
+    else if (index >= 22) bit_name = $sformatf("cal_code[%0d]", index - 22);
     else if (index == 21) bit_name = "cal_load";
     else if (index == 20) bit_name = "cal_done";
     else if (index == 19) bit_name = "cal_timeout";
@@ -127,6 +155,7 @@ module reset_tb;
     trim_load = 1'b0;
     trim_in   = 8'd0;
     ref_clk   = 1'bz;
+    track     = 1'b0;
 
     // in reset, then after rst_n rises with the ring running
     #(RESET_NS);

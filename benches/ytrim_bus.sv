@@ -13,12 +13,21 @@ module ytrim_bus (
   input  wire       rst_n,
   output wire [7:0] trim_out,
   input  wire       cal_en,
+  input  wire       track,
+  input  wire       stby,
+  input  wire       pd,
+  output wire       search,
   input  wire       ref_clk,
   output wire [7:0] c,
   input  wire [7:0] cal_code,
   input  wire       cal_load,
   output wire       cal_ref_clk,
-  output wire       cal_ring_clk
+  output wire       cal_ring_clk,
+  output wire       cal_track,
+  output wire [7:0] cal_held,
+  output wire       cal_rx_data,
+  output wire       cal_stby,
+  output wire       cal_pd
 );
 
   ytrim u_trim (
@@ -44,6 +53,10 @@ module ytrim_bus (
     .trim_out6    (trim_out[6]),
     .trim_out7    (trim_out[7]),
     .cal_en       (cal_en),
+    .track        (track),
+    .stby         (stby),
+    .pd           (pd),
+    .search       (search),
     .ref_clk      (ref_clk),
     .c0           (c[0]),
     .c1           (c[1]),
@@ -63,7 +76,19 @@ module ytrim_bus (
     .cal_code7    (cal_code[7]),
     .cal_load     (cal_load),
     .cal_ref_clk  (cal_ref_clk),
-    .cal_ring_clk (cal_ring_clk)
+    .cal_ring_clk (cal_ring_clk),
+    .cal_track    (cal_track),
+    .cal_held0    (cal_held[0]),
+    .cal_held1    (cal_held[1]),
+    .cal_held2    (cal_held[2]),
+    .cal_held3    (cal_held[3]),
+    .cal_held4    (cal_held[4]),
+    .cal_held5    (cal_held[5]),
+    .cal_held6    (cal_held[6]),
+    .cal_held7    (cal_held[7]),
+    .cal_rx_data  (cal_rx_data),
+    .cal_stby     (cal_stby),
+    .cal_pd       (cal_pd)
   );
 
 endmodule

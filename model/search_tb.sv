@@ -26,8 +26,13 @@ module search_tb;
 
   ycal search (
     .cal_en      (cal_en),
+    .track       (1'b0),
     .ref_clk     (ref_clk),
     .ring_clk    (rx_clk),
+    .held_code   (8'd0),
+    .rx_data     (1'b0),
+    .stby        (1'b0),
+    .pd          (1'b0),
     .cal_code    (cal_code),
     .cal_load    (cal_load),
     .cal_done    (cal_done),

@@ -31,6 +31,17 @@ module yamgate_model (
   bit  loaded = 1'b0;
   bit  ring_only = 1'b0;
 
+  // ln(f) moves by drift_temp_per_k and drift_vdd_per_v away from the
+  // temperature and supply of the fit. A fit without them runs at its own.
+  real temp_c;
+  real vdd_v;
+  real drift_temp_per_k;
+  real drift_vdd_per_v;
+  bit  drifts = 1'b0;
+  real temp_now;
+  real vdd_now;
+  real drift = 1.0;
+
   // ---------------------------------------------------------------------------
   // Parameter file
   // ---------------------------------------------------------------------------
@@ -91,6 +102,10 @@ module yamgate_model (
         "reset_s":         begin take(32,  fields, 2); reset_s         = first; end
         "release_periods": begin take(64,  fields, 2); release_periods = first; end
         "edge_bias_a":     begin take(128, fields, 2); edge_bias_a     = first; end
+        "temp_c":           begin take(256,  fields, 2); temp_c           = first; end
+        "vdd_v":            begin take(512,  fields, 2); vdd_v            = first; end
+        "drift_temp_per_k": begin take(1024, fields, 2); drift_temp_per_k = first; end
+        "drift_vdd_per_v":  begin take(2048, fields, 2); drift_vdd_per_v  = first; end
         "dac_a": begin
           if (fields != 3)
             garbled($sformatf("line '%0s' is not 'dac_a CODE AMPS'", line));
@@ -111,8 +126,16 @@ module yamgate_model (
 
     // completeness and sanity; a fit for the search alone has no edge times,
     // and its ring is released half a period after gate rises
-    ring_only = (scalar_seen == 3);
-    if (scalar_seen != 255 && !ring_only)
+    drifts = (scalar_seen & 3840) == 3840;
+    if ((scalar_seen & 3840) != 0 && !drifts)
+      garbled($sformatf("drift keys incomplete (mask %b)", scalar_seen));
+    if (drifts && !(vdd_v > 0.5 && vdd_v < 2.0 && temp_c > -60.0 && temp_c < 160.0))
+      garbled("fit temperature or supply not plausible");
+    if (drifts && !(drift_temp_per_k > -0.05 && drift_temp_per_k < 0.05
+                    && drift_vdd_per_v > -5.0 && drift_vdd_per_v < 5.0))
+      garbled("drift terms not plausible");
+    ring_only = ((scalar_seen & 255) == 3);
+    if ((scalar_seen & 255) != 255 && !ring_only)
       garbled($sformatf("keys missing (mask %b)", scalar_seen));
     if (dac_seen != 256)
       garbled($sformatf("%0d DAC codes, 256 expected", dac_seen));
@@ -128,8 +151,23 @@ module yamgate_model (
     end
     if (!(ring_hz(dac_a[0]) > 100.0 && ring_hz(dac_a[255]) < 1e6))
       garbled("ring law gives no plausible frequency");
+    temp_now = temp_c;
+    vdd_now  = vdd_v;
     loaded = 1'b1;
   end
+
+  // ---------------------------------------------------------------------------
+  // Temperature and supply
+  // ---------------------------------------------------------------------------
+  // Takes effect from the next half period and edge.
+  task automatic set_conditions(input real temp, input real vdd);
+    wait (loaded);
+    if (!drifts)
+      garbled("the fit holds no drift terms, so it runs at its own temperature and supply");
+    temp_now = temp;
+    vdd_now  = vdd;
+    drift    = $exp(drift_temp_per_k * (temp - temp_c) + drift_vdd_per_v * (vdd - vdd_v));
+  endtask
 
   // ---------------------------------------------------------------------------
   // Ring law
@@ -140,13 +178,18 @@ module yamgate_model (
     ring_hz = $exp(ring_log[0] + ring_log[1] * u + ring_log[2] * u * u);
   endfunction
 
-  function automatic real period_ns();
-    period_ns = 1e9 / ring_hz(dac_a[code]);
+  // free-running frequency at the present code, temperature and supply
+  function automatic real frequency_hz();
+    frequency_hz = ring_hz(dac_a[code]) * drift;
   endfunction
 
-  // an edge time taken at edge_bias_a, at the present code
+  function automatic real period_ns();
+    period_ns = 1e9 / frequency_hz();
+  endfunction
+
+  // an edge time taken at edge_bias_a, at the present code and conditions
   function automatic real scaled_ns(input real seconds);
-    scaled_ns = seconds * 1e9 * ring_hz(edge_bias_a) / ring_hz(dac_a[code]);
+    scaled_ns = seconds * 1e9 * ring_hz(edge_bias_a) / frequency_hz();
   endfunction
 
   // ---------------------------------------------------------------------------

@@ -5,12 +5,21 @@
 .subckt ytrim rx_clk ddin_b rx_data
 + trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 trim_in6 trim_in7 trim_load rst_n
 + trim_out0 trim_out1 trim_out2 trim_out3 trim_out4 trim_out5 trim_out6 trim_out7
-+ cal_en ref_clk c0 c1 c2 c3 c4 c5 c6 c7
++ cal_en track stby pd search ref_clk c0 c1 c2 c3 c4 c5 c6 c7
 + cal_code0 cal_code1 cal_code2 cal_code3 cal_code4 cal_code5 cal_code6 cal_code7
-+ cal_load cal_ref_clk cal_ring_clk vddd vddc vss
++ cal_load cal_ref_clk cal_ring_clk cal_track
++ cal_held0 cal_held1 cal_held2 cal_held3 cal_held4 cal_held5 cal_held6 cal_held7
++ cal_rx_data cal_stby cal_pd vddd vddc vss
 
 * Every cell runs on vddd. vddc is only the domain of the cal_* inputs and may
 * be cut while cal_en is low, so no cell here is powered from it.
+
+* ------------------------------------------------------------------------------
+* Mode
+* ------------------------------------------------------------------------------
+* search is cal_en without track. It alone hands the DAC to cal_code and holds
+* the ring free-running; in track the DAC stays on the held code.
+Xsearch  search  track  cal_en  vddd  vss  sg13g2_nor2b_1
 
 * ------------------------------------------------------------------------------
 * Latch strobe
@@ -22,22 +31,24 @@ Xload   load  cal_en  cal_load  trim_load  vddd  vss  sg13g2_a21o_1
 * ------------------------------------------------------------------------------
 * Held code
 * ------------------------------------------------------------------------------
-* Load select is trim_in with cal_en low and the gated code with cal_en high.
-* It is taken from cal_en through a latch that is open only while the strobe
-* is low. A cal_en that falls inside a strobe closes the latches first and
-* moves the select a latch delay later, so every bit keeps the code it was
-* loading. The code gate turns to trim_out, which carries that same code, well
-* before ycal's reset clears cal_code two flop delays after cal_en.
+* Load select is trim_in with cal_en low and cal_code with cal_en high, in
+* search and in track alike. It is taken from cal_en through a latch that is
+* open only while the strobe is low. A cal_en that falls inside a strobe
+* closes the latches through the a21o first and moves the select a latch delay
+* later, so every bit keeps the code it was loading; ycal's reset clears
+* cal_code two flop delays and its reset tree after cal_en. The unselected
+* input of mux2_1 is stacked with an off device on both rails, so a floating
+* cal_code draws no crowbar current while cal_en is low.
 Xselect  select  cal_en  load  rst_n  vddd  vss  sg13g2_dllrq_1
 
-Xsel0   next0  trim_in0  c0  select  vddd  vss  sg13g2_mux2_1
-Xsel1   next1  trim_in1  c1  select  vddd  vss  sg13g2_mux2_1
-Xsel2   next2  trim_in2  c2  select  vddd  vss  sg13g2_mux2_1
-Xsel3   next3  trim_in3  c3  select  vddd  vss  sg13g2_mux2_1
-Xsel4   next4  trim_in4  c4  select  vddd  vss  sg13g2_mux2_1
-Xsel5   next5  trim_in5  c5  select  vddd  vss  sg13g2_mux2_1
-Xsel6   next6  trim_in6  c6  select  vddd  vss  sg13g2_mux2_1
-Xsel7   next7  trim_in7  c7  select  vddd  vss  sg13g2_mux2_1
+Xsel0   next0  trim_in0  cal_code0  select  vddd  vss  sg13g2_mux2_1
+Xsel1   next1  trim_in1  cal_code1  select  vddd  vss  sg13g2_mux2_1
+Xsel2   next2  trim_in2  cal_code2  select  vddd  vss  sg13g2_mux2_1
+Xsel3   next3  trim_in3  cal_code3  select  vddd  vss  sg13g2_mux2_1
+Xsel4   next4  trim_in4  cal_code4  select  vddd  vss  sg13g2_mux2_1
+Xsel5   next5  trim_in5  cal_code5  select  vddd  vss  sg13g2_mux2_1
+Xsel6   next6  trim_in6  cal_code6  select  vddd  vss  sg13g2_mux2_1
+Xsel7   next7  trim_in7  cal_code7  select  vddd  vss  sg13g2_mux2_1
 
 * Latches, not flops, for leakage. rst_n loads the reset code 109 (0x6D). A
 * kit latch resets to Q = 0, so the bits that are 1 in 109 (0, 2, 3, 5, 6) store
@@ -60,17 +71,34 @@ Xhold7  trim_out7             next7    load  rst_n  vddd  vss  sg13g2_dlhrq_1
 * ------------------------------------------------------------------------------
 * Isolation and DAC code gate
 * ------------------------------------------------------------------------------
-* cal_code reaches no cell but these. In mux2_1 the unselected input is stacked
-* with an off device on both rails, so a floating cal_code draws no crowbar
-* current while cal_en is low.
-Xgate0  c0  trim_out0  cal_code0  cal_en  vddd  vss  sg13g2_mux2_1
-Xgate1  c1  trim_out1  cal_code1  cal_en  vddd  vss  sg13g2_mux2_1
-Xgate2  c2  trim_out2  cal_code2  cal_en  vddd  vss  sg13g2_mux2_1
-Xgate3  c3  trim_out3  cal_code3  cal_en  vddd  vss  sg13g2_mux2_1
-Xgate4  c4  trim_out4  cal_code4  cal_en  vddd  vss  sg13g2_mux2_1
-Xgate5  c5  trim_out5  cal_code5  cal_en  vddd  vss  sg13g2_mux2_1
-Xgate6  c6  trim_out6  cal_code6  cal_en  vddd  vss  sg13g2_mux2_1
-Xgate7  c7  trim_out7  cal_code7  cal_en  vddd  vss  sg13g2_mux2_1
+* cal_code reaches no cell but these and the load select, both mux2_1
+Xgate0  c0  trim_out0  cal_code0  search  vddd  vss  sg13g2_mux2_1
+Xgate1  c1  trim_out1  cal_code1  search  vddd  vss  sg13g2_mux2_1
+Xgate2  c2  trim_out2  cal_code2  search  vddd  vss  sg13g2_mux2_1
+Xgate3  c3  trim_out3  cal_code3  search  vddd  vss  sg13g2_mux2_1
+Xgate4  c4  trim_out4  cal_code4  search  vddd  vss  sg13g2_mux2_1
+Xgate5  c5  trim_out5  cal_code5  search  vddd  vss  sg13g2_mux2_1
+Xgate6  c6  trim_out6  cal_code6  search  vddd  vss  sg13g2_mux2_1
+Xgate7  c7  trim_out7  cal_code7  search  vddd  vss  sg13g2_mux2_1
+
+* ------------------------------------------------------------------------------
+* Levels into ycal
+* ------------------------------------------------------------------------------
+* Held low while cal_en is low, so that no vddd output drives the vddc domain
+* while vddc may be cut. Track starts from the held code, and discards a
+* window in which rx_data moved or stby or pd was high.
+Xtrack   cal_track    track      cal_en  vddd  vss  sg13g2_and2_1
+Xheld0   cal_held0    trim_out0  cal_en  vddd  vss  sg13g2_and2_1
+Xheld1   cal_held1    trim_out1  cal_en  vddd  vss  sg13g2_and2_1
+Xheld2   cal_held2    trim_out2  cal_en  vddd  vss  sg13g2_and2_1
+Xheld3   cal_held3    trim_out3  cal_en  vddd  vss  sg13g2_and2_1
+Xheld4   cal_held4    trim_out4  cal_en  vddd  vss  sg13g2_and2_1
+Xheld5   cal_held5    trim_out5  cal_en  vddd  vss  sg13g2_and2_1
+Xheld6   cal_held6    trim_out6  cal_en  vddd  vss  sg13g2_and2_1
+Xheld7   cal_held7    trim_out7  cal_en  vddd  vss  sg13g2_and2_1
+Xdata    cal_rx_data  rx_data    cal_en  vddd  vss  sg13g2_and2_1
+Xstby    cal_stby     stby       cal_en  vddd  vss  sg13g2_and2_1
+Xpd      cal_pd       pd         cal_en  vddd  vss  sg13g2_and2_1
 
 * ------------------------------------------------------------------------------
 * Calibration clocks

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from yamgate import bench, sim
+from yamgate import bench, netlist, sim
 from yamgate.measure import MeasurementError
 
 VDD = 1.2
@@ -140,7 +140,10 @@ def test_macro_deck_drives_the_receiver_ports(tmp_path):
     instance = next(line for line in deck.splitlines() if line.startswith("X1 "))
     pins = instance.split()[1:-1]
     assert instance.split()[-1] == "yamgate_rx"
-    assert pins[:5] == ["din", "pd", "stby", "cal_en", "rst_n"]
+    assert pins[:6] == ["din", "pd", "stby", "cal_en", "track", "rst_n"]
+    ports, _ = netlist.read_subckt((sim.ROOT / "spice" / "yamgate.spice").read_text(), "yamgate_rx")
+    assert pins == ["0" if port == "vss" else port for port in ports]
+    assert any(line.split()[1:3] == ["ref_src", "track"] for line in deck.splitlines())
     assert pins[pins.index("ref_clk") + 1:pins.index("cal_load") + 1] == (
         [f"cal_code{bit}" for bit in range(8)] + ["cal_load"])
     # every ycal output held low through the logic source resistance
@@ -229,7 +232,9 @@ def test_ycal_deck_holds_reset_with_ports_in_order(tmp_path):
     setup = bench.Setup(header="", netlist="", workdir=tmp_path, vdd=VDD, corner="tt")
     deck = bench.ycal_deck(setup, tmp_path / "ycal.raw")
     instance = next(line for line in deck.splitlines() if line.startswith("X1 "))
-    assert instance.split() == (["X1", "cal_en", "ref_clk", "ring_clk"]
+    assert instance.split() == (["X1", "cal_en", "track", "ref_clk", "ring_clk"]
+                                + [f"held_code{bit}" for bit in range(8)]
+                                + ["rx_data", "stby", "pd"]
                                 + [f"cal_code{bit}" for bit in range(8)]
                                 + ["cal_load", "cal_done", "cal_timeout", "vddc", "0", "ycal"])
     assert "Vlow   low_src  0  0" in deck

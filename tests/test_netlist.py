@@ -104,16 +104,19 @@ YTRIM_STIMULUS = """\
 `timescale 1ns/10ps
 module bench;
   reg rx_clk = 0, ddin_b = 0, trim_load = 0, rst_n = 0, cal_en = 0, ref_clk = 0, cal_load = 0;
+  reg track = 0, stby = 0, pd = 0;
   reg [7:0] trim_in = 8'h00, cal_code = 8'h00;
-  wire rx_data, cal_ref_clk, cal_ring_clk;
-  wire [7:0] trim_out, c;
+  wire rx_data, cal_ref_clk, cal_ring_clk, search, cal_track, cal_rx_data, cal_stby, cal_pd;
+  wire [7:0] trim_out, c, cal_held;
   ytrim dut (rx_clk, ddin_b, rx_data,
     trim_in[0], trim_in[1], trim_in[2], trim_in[3], trim_in[4], trim_in[5], trim_in[6], trim_in[7],
     trim_load, rst_n,
     trim_out[0], trim_out[1], trim_out[2], trim_out[3], trim_out[4], trim_out[5], trim_out[6], trim_out[7],
-    cal_en, ref_clk, c[0], c[1], c[2], c[3], c[4], c[5], c[6], c[7],
+    cal_en, track, stby, pd, search, ref_clk, c[0], c[1], c[2], c[3], c[4], c[5], c[6], c[7],
     cal_code[0], cal_code[1], cal_code[2], cal_code[3], cal_code[4], cal_code[5], cal_code[6], cal_code[7],
-    cal_load, cal_ref_clk, cal_ring_clk);
+    cal_load, cal_ref_clk, cal_ring_clk, cal_track,
+    cal_held[0], cal_held[1], cal_held[2], cal_held[3], cal_held[4], cal_held[5], cal_held[6], cal_held[7],
+    cal_rx_data, cal_stby, cal_pd);
   initial begin
     #10 $display("reset %0d %0d %b", trim_out, c, rx_data);
     rst_n = 1; trim_in = 8'd146;
@@ -127,6 +130,9 @@ module bench;
     cal_en = 1; cal_code = 8'hD4;
     #10 cal_load = 1; #5 cal_en = 0; #1 cal_code = 8'h00; #4 cal_load = 0;
     #10 $display("cut %0d %0d", trim_out, c);
+    track = 1; stby = 1; pd = 1; #10 $display("isolated %0d %b%b%b%b", cal_held, cal_track, cal_rx_data, cal_stby, cal_pd);
+    cal_en = 1; cal_code = 8'd213; #10 $display("track %0d %0d %0d %b %b%b%b", trim_out, c, cal_held, search, cal_track, cal_stby, cal_pd);
+    cal_load = 1; #10 cal_load = 0; #10 $display("step %0d %0d %0d", trim_out, c, cal_held);
     $finish;
   end
 endmodule
@@ -141,6 +147,9 @@ def test_ytrim_verilog_runs_on_the_kit_models(tmp_path, orders):
     assert "gate 146 43" in lines
     assert "cal 43 43" in lines
     assert "cut 212 212" in lines
+    assert "isolated 0 0000" in lines
+    assert "track 212 212 212 0 111" in lines
+    assert "step 213 213 213" in lines
 
 
 # ------------------------------------------------------------------------------

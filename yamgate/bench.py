@@ -54,8 +54,10 @@ YTRIM_SPICE = sim.ROOT / "spice" / "ytrim.spice"
 YTRIM_STOP_S = 30e-6
 YTRIM_WINDOW_S = 10e-6
 
-# ycal held in reset
+# ycal held in reset, and the levels that ytrim gates into it
 YCAL_NETLIST = sim.ROOT / "build" / "ycal" / "ycal.spice"
+YCAL_LEVELS = (["cal_track"] + [f"cal_held{bit}" for bit in range(8)]
+               + ["cal_rx_data", "cal_stby", "cal_pd"])
 YCAL_STOP_S = 30e-6
 YCAL_WINDOW_S = 10e-6
 YCAL_STEP_S = 1e-6
@@ -192,10 +194,11 @@ def macro_deck(setup, code, din_points, stop, raw, saves, title):
     calibration = [f"cal_code{bit}" for bit in range(8)] + ["cal_load"]
     idle = "\n".join(f"Rcal{index}  cal_low  {name}  {LOGIC_OHM:g}"
                      for index, name in enumerate(calibration))
-    pins = ("din pd stby cal_en rst_n " + " ".join(f"trim_in{bit}" for bit in range(8))
+    pins = ("din pd stby cal_en track rst_n " + " ".join(f"trim_in{bit}" for bit in range(8))
             + " trim_load " + " ".join(f"trim_out{bit}" for bit in range(8))
             + " ref_clk " + " ".join(calibration)
-            + " cal_ref_clk cal_ring_clk rx_clk rx_data vdda vddd vddc 0")
+            + " cal_ref_clk cal_ring_clk " + " ".join(YCAL_LEVELS)
+            + " rx_clk rx_data vdda vddd vddc 0")
     return f"""{title}
 {setup.header}
 {setup.netlist}
@@ -208,9 +211,10 @@ Vvddc  vddc  0  {supply}
 
 {receive_inputs(setup, din_points)}
 
-* ref_clk idle, ycal's outputs low as in its reset
+* ref_clk idle, track low, ycal's outputs low as in its reset
 Vref   ref_src   0  0
 Rref   ref_src   ref_clk  {LOGIC_OHM:g}
+Rtrack ref_src   track  {LOGIC_OHM:g}
 Vcallow  cal_low  0  0
 {idle}
 
@@ -414,11 +418,12 @@ def error_pct(frequency):
 
 def ytrim_deck(setup, code, raw):
     """ytrim alone on vddd, holding a code loaded through trim_in and
-    trim_load, in receive: cal_en low, ycal's outputs low, ref_clk low, the
-    sampler's clock and data still."""
+    trim_load, in receive: cal_en, track, stby and pd low, ycal's outputs
+    low, ref_clk low, the sampler's clock and data still."""
     vdd = setup.vdd
     supply = pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])
-    low = ["rx_clk", "ddin_b", "cal_en", "ref_clk", "cal_load"] + [f"cal_code{bit}" for bit in range(8)]
+    low = (["rx_clk", "ddin_b", "cal_en", "track", "stby", "pd", "ref_clk", "cal_load"]
+           + [f"cal_code{bit}" for bit in range(8)])
     lows = "\n".join(f"Rlow{index}  low_src  {name}  {LOGIC_OHM:g}" for index, name in enumerate(low))
     ports, _ = netlist.read_subckt(YTRIM_SPICE.read_text(), "ytrim")
     pins = " ".join("0" if port == "vss" else port for port in ports)
@@ -468,8 +473,9 @@ def ycal_deck(setup, raw):
     holds only the cells that the listed blocks use.
     """
     vdd = setup.vdd
-    low = "\n".join(f"R{name}  low_src  {name}  {LOGIC_OHM:g}"
-                    for name in ("cal_en", "ref_clk", "ring_clk"))
+    inputs = ["cal_en", "track", "ref_clk", "ring_clk"] + [f"held_code{bit}" for bit in range(8)]
+    inputs += ["rx_data", "stby", "pd"]
+    low = "\n".join(f"R{name}  low_src  {name}  {LOGIC_OHM:g}" for name in inputs)
     outputs = [f"cal_code{bit}" for bit in range(8)] + ["cal_load", "cal_done", "cal_timeout"]
     loads = "\n".join(f"Cout{index}  {name}  0  {OUTPUT_LOAD_F:g}"
                       for index, name in enumerate(outputs))
@@ -481,11 +487,11 @@ def ycal_deck(setup, raw):
 * vddc ramped from zero, so the run starts from a trivial operating point
 Vvddc  vddc  0  {pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])}
 
-* cal_en low holds ycal in reset; the gated clocks from ytrim are low
+* cal_en low holds ycal in reset; the gated clocks and levels from ytrim are low
 Vlow   low_src  0  0
 {low}
 
-X1  cal_en ref_clk ring_clk {' '.join(outputs)} vddc 0  ycal
+X1  {' '.join(inputs)} {' '.join(outputs)} vddc 0  ycal
 
 * ytrim's mux and strobe inputs
 {loads}

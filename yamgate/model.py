@@ -500,7 +500,7 @@ def run_icarus(sources, workdir, name, plusargs):
 def search(fit_path, workdir, ycal=YCAL_SOURCE):
     """ycal's search against the model: the final code and the model's
     free-running frequency there, as the bench measured it."""
-    output = run_icarus([ycal, MODEL_SOURCE, SEARCH_BENCH], workdir, "model_search",
+    output = run_icarus([ycal, MODEL_SOURCE, SEARCH_BENCH] + icarus.CELL_MODELS, workdir, "model_search",
                     [f"+model={fit_path}"])
     found = sim.figures(output)
     if "search_code" not in found or "model_hz" not in found:
