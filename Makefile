@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PYTHONPATH := $(CURDIR)
 
 .PHONY: setup signoff test unit build tables sizes crossed drift layout logic flow model-fit \
-        run-length synth ytrim_verilog macro-whole
+        run-length synth ytrim_verilog macro-whole code-step
 
 # ------------------------------------------------------------------------------
 # Set-up: the Python packages the project imports (make, patch, ngspice,
@@ -96,6 +96,13 @@ macro-whole: layout synth
 	mkdir -p build/macro_whole
 	$(PYTHON) -m benches.macro --whole 5000 > build/macro_whole/figures.txt
 	cat build/macro_whole/figures.txt
+
+# ------------------------------------------------------------------------------
+# Reception across a tracking step of the held code, outside the sign-off
+# ------------------------------------------------------------------------------
+code-step: layout
+	signoff extract signoff/ycore.toml ycore
+	$(PYTHON) -m benches.code_step
 
 # ------------------------------------------------------------------------------
 # Calibration logic

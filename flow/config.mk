@@ -22,9 +22,9 @@ export HOLD_SLACK_MARGIN  = 0.1
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# The stock power ring needs a core of 100 um, 20 um inside the die.
-export DIE_AREA           = 0 0 140 140
-export CORE_AREA          = 20 20 120 120
+# The stock power ring needs a core of 100 um or more, 20 um inside the die.
+export DIE_AREA           = 0 0 170 170
+export CORE_AREA          = 20 20 150 150
 export PLACE_DENSITY      = 0.35
 export MAKE_TRACKS        = $(YCAL_ROOT)/flow/tracks.tcl
 

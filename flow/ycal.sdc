@@ -18,7 +18,10 @@ set_clock_groups -asynchronous -group ref_clk -group ring_clk
 # Inputs and outputs
 # ------------------------------------------------------------------------------
 # cal_en asserts reset asynchronously and is released through synchronisers.
+# rx_data, stby and pd enter through two-flop synchronisers, and track and
+# held_code hold still while the logic reads them.
 set_false_path -from [get_ports cal_en]
+set_false_path -from [get_ports {track held_code[*] rx_data stby pd}]
 
 set_output_delay 1000 -clock ref_clk [get_ports {cal_code[*] cal_load cal_done cal_timeout}]
 set_load 0.01 [all_outputs]

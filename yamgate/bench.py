@@ -232,19 +232,25 @@ Cdata  rx_data  0  {OUTPUT_LOAD_F:g}
 {transient(stop, raw, saves, MAX_STEP_S)}"""
 
 
-def code_sources(code, vdd, prefix="c", ramp=None):
+def code_sources(code, vdd, prefix="c", ramp=None, step=None):
     """Held-code levels through the output resistance of ytrim's code gates,
-    ramped with the supply where ramp is given."""
+    ramped with the supply where ramp is given, and moved to a second code at
+    a time where step = (time, code) is given."""
     lines = []
-    for bit, value in enumerate(bits_of(code)):
+    after = bits_of(step[1]) if step else bits_of(code)
+    for bit, (value, later) in enumerate(zip(bits_of(code), after)):
         level = value * vdd
-        source = pwl([(0, 0), (ramp, level)]) if ramp else f"{level:g}"
+        points = [(0, 0), (ramp, level)] if ramp else [(0, level)]
+        if later != value:
+            points += [(step[0], level), (step[0] + LOGIC_EDGE_S, later * vdd)]
+        source = pwl(points) if len(points) > 1 else f"{level:g}"
         lines.append(f"V{prefix}{bit}  {prefix}{bit}_src  0  {source}\n"
                      f"R{prefix}{bit}  {prefix}{bit}_src  {prefix}{bit}  {LOGIC_OHM:g}")
     return "\n".join(lines)
 
 
-def receive_deck(setup, code, din_points, stop, raw, saves, title, step=RECEIVE_STEPS_S[0]):
+def receive_deck(setup, code, din_points, stop, raw, saves, title, step=RECEIVE_STEPS_S[0],
+                 code_step=None):
     """Every analog block, with the cells of ytrim that switch while data is
     received: the sampler and the ring clock gate.
 
@@ -257,7 +263,8 @@ def receive_deck(setup, code, din_points, stop, raw, saves, title, step=RECEIVE_
 
     The supplies ramp up from zero, so the run starts from a trivial operating
     point and every block goes through its own start-up first. Standby holds
-    the ring in reset until RELEASE_S.
+    the ring in reset until RELEASE_S. code_step = (time, code) moves the
+    held code at that time, as a strobe in track does.
     """
     vdd = setup.vdd
     supply = pwl([(0, 0), (SUPPLY_RAMP_S, vdd)])
@@ -272,7 +279,7 @@ Vvddd  vddd  0  {supply}
 {receive_inputs(setup, din_points)}
 
 * held code from ytrim's code gates
-{code_sources(code, vdd, ramp=SUPPLY_RAMP_S)}
+{code_sources(code, vdd, ramp=SUPPLY_RAMP_S, step=code_step)}
 
 Xref   vbnr  pd  vdda  0  yref
 Xdac   iout  c0 c1 c2 c3 c4 c5 c6 c7  vbnr  pd  vdda  0  ydac
@@ -296,14 +303,14 @@ def stalled(error):
     return "timestep too small" in str(error).lower()
 
 
-def run_receive(setup, code, din_points, stop, saves, title, name, log=print):
+def run_receive(setup, code, din_points, stop, saves, title, name, log=print, code_step=None):
     """The receive deck's vectors and the step cap that ran, trying the caps
     of RECEIVE_STEPS_S in turn while a run stalls; any other failure, or a
     stall at the last cap, is raised."""
     raw = setup.workdir / f"{name}.raw"
 
     def attempt(step):
-        deck = receive_deck(setup, code, din_points, stop, raw, saves, title, step)
+        deck = receive_deck(setup, code, din_points, stop, raw, saves, title, step, code_step)
         sim.run(deck, setup.workdir, name=name, timeout=RECEIVE_TIMEOUT_S)
         return sim.read_raw(raw), step
 
