@@ -22,6 +22,10 @@ module ycal (
   // ---------------------------------------------------------------------------
   localparam logic [10:0] TARGET       = 11'd1250;  // ring cycles in 4096 ref_clk periods
   localparam logic [10:0] BAND         = 11'd6;     // track dead band, counts each side
+  // One LSB a window trails a 1 K/s ramp at slow (0.36% of drift a second
+  // against a 0.35% step), so a count further off than this steps two LSB.
+  // Two LSB are at most 13.2 counts, so the code still lands inside the band.
+  localparam logic [10:0] WIDE         = 11'd8;
   localparam logic [11:0] ANSWER_LIMIT = 12'd255;   // ref_clk periods, about 7.8 ms
   // The heartbeat can hold still for 31 ref_clk periods across a counter
   // clear, which is about 24 cycles of a 25 kHz ring.
@@ -143,6 +147,8 @@ module ycal (
   logic        disturbed;
   logic        fast;
   logic        slow;
+  logic        far;
+  logic [7:0]  step;
 
   assign trial         = result & ~bit_mask;
   assign next_result   = (count >= TARGET) ? trial : result;
@@ -152,9 +158,11 @@ module ycal (
 
   // A window is spoiled when the ring was reset or stopped during it.
   assign filling       = (state == START) && (ticks < SYNC_FILL);
-  assign disturbed     = (!filling && data_sync[1] != data_last) || stby_sync[1] || pd_sync[1];
+  assign disturbed     = !filling && (data_sync[1] != data_last || stby_sync[1] || pd_sync[1]);
   assign fast          = count > TARGET + BAND;
   assign slow          = count < TARGET - BAND;
+  assign far           = count > TARGET + WIDE || count < TARGET - WIDE;
+  assign step          = (far && held_code != 8'd1 && held_code != 8'd254) ? 8'd2 : 8'd1;
 
   always_ff @(posedge run_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -203,8 +211,8 @@ module ycal (
             end
           end
 
-        // Count is frozen while ready is high. Track steps one LSB toward
-        // the target and never past either end of the code range.
+        // Count is frozen while ready is high. Track steps toward the
+        // target and never past either end of the code range.
         CLOSE:
           if (ring_answered) begin
             if (track) begin
@@ -212,10 +220,10 @@ module ycal (
                 state <= SLEEP;
               end else if (fast && held_code != 8'd0) begin
                 state    <= FINAL;
-                cal_code <= held_code - 1'b1;
+                cal_code <= held_code - step;
               end else if (slow && held_code != 8'hff) begin
                 state    <= FINAL;
-                cal_code <= held_code + 1'b1;
+                cal_code <= held_code + step;
               end else begin
                 state <= SLEEP;
               end
