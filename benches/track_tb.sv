@@ -465,12 +465,12 @@ module track_tb;
   real entry_time_ns = 0.0;
 
   task automatic entry_case();
-    real    stored_temp;
-    real    started;
-    real    last_out;
-    real    last_step;
-    real    error;
-    integer code;
+    real      stored_temp;
+    real      started;
+    real      last_out;
+    real      last_step;
+    real      error;
+    integer   code;
     reg [7:0] seen;
     case_name   = "entry";
     stored_temp = temp_fit + STORED_AWAY_K <= TEMP_HIGH_C ? temp_fit + STORED_AWAY_K
