@@ -42,6 +42,7 @@ module track_tb;
   // A kept window steps only beyond the dead band less one count of phase
   // and what a ramp moves in one window, so no step is right closer than this.
   localparam real    STEP_FLOOR      = 0.003;
+  localparam real    WIDE_FLOOR      = 0.005;
 
   // preamble 1 0 1, then the pattern with a 12-bit run of each polarity
   string packet_bits = {"101", "0", "111111111111", "000000000000", "1011001"};
@@ -217,9 +218,10 @@ module track_tb;
   bit       hold_watch = 1'b0;
   bit       hold_moved = 1'b0;
 
-  // Every step of the held code in track is one LSB toward 10 kHz, from a
-  // frequency outside the dead band. The latches take a strobe in one time
-  // step, so the code is read once it has settled.
+  // Every step of the held code in track is one LSB toward 10 kHz from a
+  // frequency outside the dead band, or two from one outside 8 counts. The
+  // latches take a strobe in one time step, so the code is read once it has
+  // settled.
   always @(trim_out) begin
     #1;
     if (powered && trim_out !== settled) begin
@@ -227,8 +229,11 @@ module track_tb;
         hold_moved = 1'b1;
       if (!loading) begin
         check(cal_en === 1'b1, $sformatf("trim_out moved from %0d to %0d with cal_en low", settled, trim_out));
-        check(trim_out == settled + 1 || trim_out == settled - 1,
-              $sformatf("trim_out stepped from %0d to %0d", settled, trim_out));
+        check(trim_out == settled + 1 || trim_out == settled - 1
+              || ((trim_out == settled + 2 || trim_out == settled - 2)
+                  && $abs(model_error(settled, temp_now)) > WIDE_FLOOR),
+              $sformatf("trim_out stepped from %0d to %0d (%0.3f%% at %0d)", settled, trim_out,
+                        100.0 * model_error(settled, temp_now), settled));
         check(model_error(settled, temp_now) > 0.0 ? trim_out < settled : trim_out > settled,
               $sformatf("step from %0d to %0d away from 10 kHz (%0.3f%% at %0d)",
                         settled, trim_out, 100.0 * model_error(settled, temp_now), settled));
@@ -567,9 +572,7 @@ module track_tb;
     case_name = "stby and pd";
     check(trim_out === code, $sformatf("code %0d moved to %0d in the disturbed windows", code, trim_out));
 
-    // A later window must step as usual. The first window after a pd that
-    // was high as the clocks stopped is discarded too, because the stby and
-    // pd synchronisers hold that level until they refresh.
+    // A later window must step as usual, one or two LSB toward 10 kHz.
     warm = temp_fit + WARM_K <= TEMP_HIGH_C ? temp_fit + WARM_K : temp_fit - WARM_K;
     set_temperature(warm);
     for (windows = 1; windows <= LATER_WINDOWS; windows = windows + 1) begin
@@ -577,11 +580,12 @@ module track_tb;
       wait_done(WAIT_LIMIT_NS);
       if (trim_out !== code) break;
     end
-    moved = warm > temp_fit ? code - 1 : code + 1;
+    moved = warm > temp_fit ? code - trim_out : trim_out - code;
     $display("stby and pd: code %0d, %0d after %0d windows at %0.1f C (%0.3f%% before)",
              code, trim_out, windows, warm, 100.0 * model_error(code, warm));
-    check(trim_out === moved[7:0], $sformatf("code %0d after the windows at %0.1f C, %0d expected",
-                                             trim_out, warm, moved));
+    check(moved == 1 || moved == 2,
+          $sformatf("code %0d after the windows at %0.1f C, one or two LSB %0s %0d expected",
+                    trim_out, warm, warm > temp_fit ? "below" : "above", code));
     leave();
     set_temperature(temp_fit);
   endtask
@@ -670,7 +674,6 @@ module track_tb;
     for (offset = 1; offset <= 2 && model_error(old_code, temp_now) < (BAND_COUNTS + 2.0) / 1250.0;
          offset = offset + 1)
       old_code = old_code + 1;
-    new_code = old_code - 1;
     stored   = old_code ^ 8'h55;
 
     // reference run for the times of the window end and cal_done
@@ -685,7 +688,10 @@ module track_tb;
     done_rise = $realtime - started;
     $display("cal_en at every point: code %0d (%0.3f%%), window end %0.3f ms and cal_done %0.3f ms after entry",
              old_code, 100.0 * model_error(old_code, temp_now), window_end * 1e-6, done_rise * 1e-6);
-    check(trim_out === new_code, $sformatf("the first window gave %0d, %0d expected", trim_out, new_code));
+    new_code = trim_out;
+    check(new_code == old_code - 1 || new_code == old_code - 2,
+          $sformatf("the first window gave %0d from %0d, one or two LSB lower expected",
+                    new_code, old_code));
     leave();
 
     last_point = $rtoi((done_rise - window_end) / REF_PERIOD_NS) + POINTS_AFTER;

@@ -25,7 +25,7 @@ module ycal (
   // One LSB a window trails a 1 K/s ramp at slow (0.36% of drift a second
   // against a 0.35% step), so a count further off than this steps two LSB.
   // Two LSB are at most 13.2 counts, so the code still lands inside the band.
-  localparam logic [10:0] WIDE         = 11'd8;
+  localparam logic [10:0] WIDE         = 11'd7;
   localparam logic [11:0] ANSWER_LIMIT = 12'd255;   // ref_clk periods, about 7.8 ms
   // The heartbeat can hold still for 31 ref_clk periods across a counter
   // clear, which is about 24 cycles of a 25 kHz ring.
@@ -41,7 +41,7 @@ module ycal (
   localparam logic [2:0] FINAL   = 3'd3;
   localparam logic [2:0] LOAD    = 3'd4;
   localparam logic [2:0] DONE    = 3'd5;
-  localparam logic [2:0] TIMEOUT = 3'd6;
+  localparam logic [2:0] ABANDON = 3'd6;
   localparam logic [2:0] SLEEP   = 3'd7;
 
   // ---------------------------------------------------------------------------
@@ -136,6 +136,7 @@ module ycal (
   logic        finished;
   logic        ref_timeout;
   logic        spoiled;
+  logic        retried;
   logic [10:0] count;
 
   logic [7:0]  trial;
@@ -175,6 +176,7 @@ module ycal (
       finished    <= 1'b0;
       ref_timeout <= 1'b0;
       spoiled     <= 1'b0;
+      retried     <= 1'b0;
       cal_code    <= '0;
       cal_load    <= 1'b0;
       cal_done    <= 1'b0;
@@ -195,7 +197,8 @@ module ycal (
             if (!track)
               cal_code <= trial;
           end else if (ticks == ANSWER_LIMIT) begin
-            state <= track ? SLEEP : TIMEOUT;
+            state <= ABANDON;
+            ticks <= '0;
           end
 
         // A ready still high here means that the ring domain never saw the
@@ -204,7 +207,8 @@ module ycal (
           if (ticks == 12'hfff) begin
             window <= 1'b0;
             if (ring_answered) begin
-              state <= track ? SLEEP : TIMEOUT;
+              state <= ABANDON;
+              ticks <= '0;
             end else begin
               state <= CLOSE;
               ticks <= '0;
@@ -217,7 +221,8 @@ module ycal (
           if (ring_answered) begin
             if (track) begin
               if (spoiled || disturbed) begin
-                state <= SLEEP;
+                state <= ABANDON;
+                ticks <= '0;
               end else if (fast && held_code != 8'd0) begin
                 state    <= FINAL;
                 cal_code <= held_code - step;
@@ -241,7 +246,8 @@ module ycal (
               end
             end
           end else if (ticks == ANSWER_LIMIT) begin
-            state <= track ? SLEEP : TIMEOUT;
+            state <= ABANDON;
+            ticks <= '0;
           end
 
         // final code settles one period ahead of the strobe
@@ -263,10 +269,22 @@ module ycal (
 
         DONE: ;
 
-        TIMEOUT: begin
-          ref_timeout <= 1'b1;
-          finished    <= 1'b1;
-        end
+        // The search ends in a timeout. Track discards the window and runs
+        // one more 7.8 ms later, once a packet that spoiled it has passed,
+        // so a lost window costs about 130 ms of tracking and not a whole
+        // second. After a second loss it sleeps.
+        ABANDON:
+          if (!track) begin
+            ref_timeout <= 1'b1;
+            finished    <= 1'b1;
+          end else if (!retried && ticks == ANSWER_LIMIT) begin
+            state   <= START;
+            ticks   <= '0;
+            spoiled <= 1'b0;
+            retried <= 1'b1;
+          end else if (retried) begin
+            state <= SLEEP;
+          end
 
         // only reached in track; cal_done is high between windows
         SLEEP:
@@ -274,12 +292,13 @@ module ycal (
             state    <= START;
             ticks    <= '0;
             spoiled  <= 1'b0;
+            retried  <= 1'b0;
             cal_done <= 1'b0;
           end else begin
             cal_done <= 1'b1;
           end
 
-        default: state <= TIMEOUT;
+        default: state <= ABANDON;
       endcase
     end
 
