@@ -4,7 +4,7 @@
 
 import sys
 
-from yamgate import bench, measure, model
+from yamgate import bench, characterise, measure
 
 RESET_GRACE_S = 1e-6
 
@@ -18,7 +18,7 @@ def main():
     log = lambda text: print(text, file=sys.stderr)
 
     # code from the model's calibration at this corner
-    code, errors = model.trim(setup, f"python3 -m benches.edge at corner {setup.corner}", log)
+    code, errors = characterise.trim(setup, f"python3 -m benches.edge at corner {setup.corner}", log)
     print(f"code = {code}")
     for name, value in errors.items():
         print(f"{name} = {value:.3f}")

@@ -13,7 +13,7 @@ import os
 import sys
 
 from benches import crossed
-from yamgate import bench, measure, model, sim
+from yamgate import bench, characterise, measure, sim
 
 # the whole receiver at the 0.1 us cap takes about 40 CPU-minutes
 WHOLE_TIMEOUT_S = 7200
@@ -39,7 +39,7 @@ def main():
     log = lambda text: print(text, file=sys.stderr)
 
     # code from the model's calibration at this corner
-    code, errors = model.trim(setup, f"python3 -m benches.macro at corner {setup.corner}", log)
+    code, errors = characterise.trim(setup, f"python3 -m benches.macro at corner {setup.corner}", log)
     print(f"code = {code}")
     for name, value in errors.items():
         print(f"{name} = {value:.3f}")

@@ -4,7 +4,7 @@
 
 import sys
 
-from yamgate import bench, model
+from yamgate import bench, characterise, model
 
 PACKET_RUN = 24
 
@@ -12,7 +12,7 @@ PACKET_RUN = 24
 def agreement_codes(code):
     """The reset code, the searched code (or its nearest free neighbour) and
     a third far from it, none of them a code the fit was made at."""
-    used = set(model.FIT_CODES) | set(model.DAC_CODES)
+    used = set(characterise.FIT_CODES) | set(characterise.DAC_CODES)
     chosen = [bench.RESET_CODE]
     for step in range(16):
         candidate = code + (step + 1) // 2 * (1 if step % 2 else -1)
@@ -29,7 +29,7 @@ def main():
     log = lambda text: print(text, file=sys.stderr)
 
     # fit and search
-    fit, path, code = model.calibrate(setup, f"python3 -m benches.model at corner {setup.corner}", log)
+    fit, path, code = characterise.calibrate(setup, f"python3 -m benches.model at corner {setup.corner}", log)
     before = bench.error_pct(fit.frequency(bench.RESET_CODE))
     after = bench.error_pct(fit.frequency(code))
     print(f"code = {code}")

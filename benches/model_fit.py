@@ -11,7 +11,7 @@ import argparse
 import sys
 from concurrent.futures import ProcessPoolExecutor
 
-from yamgate import bench, model, sim
+from yamgate import bench, characterise, model, sim
 
 CORNERS = ("tt", "slow", "fast")
 FITS = sim.ROOT / "model" / "fit"
@@ -27,7 +27,7 @@ def fit_corner(corner):
     setup = bench.Setup(header=header, netlist=netlist, workdir=WORK / corner,
                         vdd=float(table["vdd"]), corner=corner)
     log = lambda text: print(f"{corner}: {text}", file=sys.stderr)
-    fit = model.characterise(setup, log)
+    fit = characterise.characterise(setup, log)
     model.write_fit(fit, FITS / f"{corner}.txt", f"{GENERATOR} at corner {corner}")
     return corner, fit.frequency(bench.RESET_CODE)
 
