@@ -2,6 +2,7 @@
 # test_model.py  Ring law, parameter files, packets and the model
 # ==============================================================================
 
+import dataclasses
 import math
 
 import numpy as np
@@ -132,6 +133,126 @@ def test_scaled_edge_time_follows_the_period():
     # (130 + 239) / (130 + 109) times faster
     ratio = (130 + 239) / (130 + 109)
     assert fit.scaled(6e-6, 239) == pytest.approx(6e-6 / ratio, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Drift terms
+# ------------------------------------------------------------------------------
+
+def drifting(fit=None, temp_c=27.0, vdd_v=1.2, per_k=-0.002, per_v=0.5):
+    """A copy of a fit with drift terms: -0.2% per K, +0.5 per V in ln f."""
+    fit = fit or synthetic_fit()
+    return dataclasses.replace(fit, temp_c=temp_c, vdd_v=vdd_v, drift_temp_per_k=per_k,
+                               drift_vdd_per_v=per_v)
+
+
+def test_drift_known_answers():
+    fit = drifting()
+    base = fit.frequency(109)
+    assert base == pytest.approx(10e3, rel=1e-12)
+    # the fit's own conditions, given or left out, give the law's frequency
+    assert fit.frequency(109, 27.0, 1.2) == pytest.approx(base, rel=1e-12)
+    assert fit.frequency(109, temp=27.0) == pytest.approx(base, rel=1e-12)
+    # +10 K: exp(-0.02); -30 mV: exp(-0.015); both: exp(-0.035)
+    assert fit.frequency(109, temp=37.0) == pytest.approx(10e3 * math.exp(-0.02), rel=1e-12)
+    assert fit.frequency(109, vdd=1.17) == pytest.approx(10e3 * math.exp(-0.015), rel=1e-12)
+    assert fit.frequency(109, 37.0, 1.17) == pytest.approx(10e3 * math.exp(-0.035), rel=1e-12)
+    # the drift is a factor on every code alike
+    assert (fit.frequency(200, 0.0, 1.32) / fit.frequency(200)
+            == pytest.approx(math.exp(-0.002 * -27.0 + 0.5 * 0.12), rel=1e-12))
+
+
+def test_frequency_elsewhere_needs_drift_terms():
+    fit = synthetic_fit()
+    assert fit.frequency(109) == pytest.approx(10e3, rel=1e-12)
+    with pytest.raises(FitError, match="no drift terms"):
+        fit.frequency(109, temp=37.0)
+    with pytest.raises(FitError):
+        drifting().frequency(109, temp=float("nan"))
+
+
+def test_drift_file_round_trip(tmp_path):
+    path = tmp_path / "fit.txt"
+    for fit in (drifting(), drifting(ring_only(synthetic_fit()), temp_c=0.0, vdd_v=1.08)):
+        model.write_fit(fit, path, "a test")
+        text = path.read_text()
+        assert all(key in text for key in model.DRIFT_KEYS)
+        back = model.read_fit(path)
+        assert back.has_drift and back.has_edges == fit.has_edges
+        for key in model.DRIFT_KEYS:
+            assert getattr(back, key) == pytest.approx(getattr(fit, key), rel=1e-9)
+        assert back.frequency(109, fit.temp_c + 10, fit.vdd_v - 0.03) == pytest.approx(
+            fit.frequency(109, fit.temp_c + 10, fit.vdd_v - 0.03), rel=1e-8)
+    # a fit without them writes none, and reads back without them
+    model.write_fit(synthetic_fit(), path, "a test")
+    assert not any(key in path.read_text() for key in model.DRIFT_KEYS)
+    assert not model.read_fit(path).has_drift
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("vdd_v")),
+    lambda text: "\n".join(line for line in text.splitlines()
+                           if not line.startswith(("temp_c", "drift_temp_per_k"))),
+    lambda text: text.replace("drift_vdd_per_v  0.5", "drift_vdd_per_v  half"),
+    lambda text: text.replace("temp_c           27", "temp_c           nan"),
+    lambda text: text.replace("drift_temp_per_k -0.002", "drift_temp_per_k inf"),
+    lambda text: text.replace("drift_temp_per_k -0.002", "drift_temp_per_k -0.002 0.1"),
+    lambda text: text.replace("drift_temp_per_k -0.002", "drift_temp_per_k -0.2"),
+    lambda text: text.replace("vdd_v            1.2", "vdd_v            12"),
+    lambda text: text + "temp_c 30\n",
+])
+def test_garbled_drift_terms_fail(tmp_path, edit):
+    path = tmp_path / "fit.txt"
+    model.write_fit(drifting(), path, "a test")
+    edited = edit(path.read_text())
+    assert edited != path.read_text()
+    path.write_text(edited)
+    with pytest.raises(FitError):
+        model.read_fit(path)
+
+
+def test_partial_drift_terms_fail_the_check():
+    with pytest.raises(FitError, match="incomplete"):
+        dataclasses.replace(synthetic_fit(), temp_c=27.0, vdd_v=1.2).check()
+    with pytest.raises(FitError):
+        drifting(per_v=float("nan")).check()
+
+
+DRIFT_BENCH = """`timescale 1ns / 1ps
+module drift_tb;
+  logic [7:0] code = 8'd%d;
+  wire rx_clk, ddin_b, rx_data;
+  yamgate_model core (.din(1'b0), .code(code), .cal_en(1'b0), .stby(1'b1), .pd(1'b0),
+                      .rx_clk(rx_clk), .ddin_b(ddin_b), .rx_data(rx_data));
+  initial begin
+    #1;
+    $display("own_hz = %%.9e", core.frequency_hz());
+    core.set_conditions(%g, %g);
+    #1;
+    $display("moved_hz = %%.9e", core.frequency_hz());
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_systemverilog_model_drifts_as_the_fit(tmp_path):
+    fit = drifting()
+    path = tmp_path / "fit.txt"
+    model.write_fit(fit, path, "a test")
+    bench_file = tmp_path / "drift_tb.sv"
+    bench_file.write_text(DRIFT_BENCH % (200, 5.0, 1.29))
+    output = model.run_icarus([model.MODEL_SOURCE, bench_file], tmp_path, "drift",
+                              [f"+model={path}"])
+    found = sim.figures(output)
+    assert found["own_hz"] == pytest.approx(fit.frequency(200), rel=1e-7)
+    assert found["moved_hz"] == pytest.approx(fit.frequency(200, 5.0, 1.29), rel=1e-7)
+    # and refuses a file with some drift terms only
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("drift_vdd_per_v")) + "\n")
+    with pytest.raises(sim.SimulationError):
+        model.run_icarus([model.MODEL_SOURCE, bench_file], tmp_path, "drift_partial",
+                         [f"+model={path}"])
 
 
 # ------------------------------------------------------------------------------

@@ -18,6 +18,13 @@ CODES = 256
 NANOAMP = 1e-9
 EDGE_KEYS = ("square_s", "delay_rise_s", "delay_fall_s", "reset_s",
              "release_periods", "edge_bias_a")
+DRIFT_KEYS = ("temp_c", "vdd_v", "drift_temp_per_k", "drift_vdd_per_v")
+
+# the plausible ranges that model/yamgate_model.sv accepts, bounds excluded
+TEMP_RANGE_C = (-60.0, 160.0)
+VDD_RANGE_V = (0.5, 2.0)
+DRIFT_TEMP_LIMIT_PER_K = 0.05
+DRIFT_VDD_LIMIT_PER_V = 5.0
 
 
 class FitError(ValueError):
@@ -35,6 +42,11 @@ class Fit:
     A fit for the calibration search alone holds the DAC table and the ring
     law, and no edge times (every edge key None); the model then runs its
     ring but refuses data.
+
+    The drift terms are optional, all four or none: the temperature and
+    supply of the fit, and d ln f / dT (1/K) and d ln f / dV (1/V) about
+    them. The frequency at another temperature and supply is f(code) *
+    exp(drift_temp_per_k (T - temp_c) + drift_vdd_per_v (V - vdd_v)).
     """
     corner: str
     ring_log: tuple
@@ -45,19 +57,40 @@ class Fit:
     release_periods: float = None
     edge_bias_a: float = None
     dac_a: list = field(default_factory=list)
+    temp_c: float = None
+    vdd_v: float = None
+    drift_temp_per_k: float = None
+    drift_vdd_per_v: float = None
 
     @property
     def has_edges(self):
         return any(getattr(self, key) is not None for key in EDGE_KEYS)
 
+    @property
+    def has_drift(self):
+        return any(getattr(self, key) is not None for key in DRIFT_KEYS)
+
     def ring_hz(self, current):
         """Free-running frequency at a bias current, from the fitted law."""
         return ring_hz(self.ring_log, current)
 
-    def frequency(self, code):
+    def frequency(self, code, temp=None, vdd=None):
+        """Free-running frequency at a code, at the fit's own temperature and
+        supply, or at temp (C) and vdd (V) through the drift terms; either
+        left out stays at the fit's own."""
         if not 0 <= code < CODES:
             raise FitError(f"code {code} is outside 0 to 255")
-        return self.ring_hz(self.dac_a[code])
+        frequency = self.ring_hz(self.dac_a[code])
+        if temp is None and vdd is None:
+            return frequency
+        if not self.has_drift:
+            raise FitError("the fit holds no drift terms, so it runs at its own temperature and supply")
+        temp = self.temp_c if temp is None else temp
+        vdd = self.vdd_v if vdd is None else vdd
+        if not (math.isfinite(temp) and math.isfinite(vdd)):
+            raise FitError(f"temperature {temp!r} or supply {vdd!r} is not finite")
+        return frequency * math.exp(self.drift_temp_per_k * (temp - self.temp_c)
+                                    + self.drift_vdd_per_v * (vdd - self.vdd_v))
 
     def scaled(self, seconds, code):
         """An edge time taken at edge_bias_a, moved to the period at code."""
@@ -74,6 +107,7 @@ class Fit:
             raise FitError("a DAC current is not positive or not plausible")
         if not (self.frequency(0) > 100 and self.frequency(CODES - 1) < 1e6):
             raise FitError("ring law gives no plausible frequency")
+        self.check_drift()
         if not self.has_edges:
             return self
         missing = [key for key in EDGE_KEYS if getattr(self, key) is None]
@@ -86,6 +120,24 @@ class Fit:
         if not 0 < self.release_periods < 1:
             raise FitError("release is not within one period")
         return self
+
+    def check_drift(self):
+        """All four drift keys or none, each finite and within the ranges
+        that the SystemVerilog model accepts."""
+        if not self.has_drift:
+            return
+        missing = [key for key in DRIFT_KEYS if getattr(self, key) is None]
+        if missing:
+            raise FitError(f"drift terms incomplete, missing {', '.join(missing)}")
+        values = [getattr(self, key) for key in DRIFT_KEYS]
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise FitError("a drift term is not a finite number")
+        if not (TEMP_RANGE_C[0] < self.temp_c < TEMP_RANGE_C[1]
+                and VDD_RANGE_V[0] < self.vdd_v < VDD_RANGE_V[1]):
+            raise FitError("fit temperature or supply not plausible")
+        if not (abs(self.drift_temp_per_k) < DRIFT_TEMP_LIMIT_PER_K
+                and abs(self.drift_vdd_per_v) < DRIFT_VDD_LIMIT_PER_V):
+            raise FitError("drift terms not plausible")
 
 
 def ring_hz(coefficients, current):
@@ -131,6 +183,8 @@ def write_fit(fit, path, generator):
              "ring_log_hz      " + "  ".join(f"{value:.12g}" for value in fit.ring_log)]
     if fit.has_edges:
         lines += [f"{key:<16} {getattr(fit, key):.9g}" for key in EDGE_KEYS]
+    if fit.has_drift:
+        lines += [f"{key:<16} {getattr(fit, key):.9g}" for key in DRIFT_KEYS]
     lines += [f"dac_a            {code:<3d}  {current:.9g}" for code, current in enumerate(fit.dac_a)]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
@@ -155,7 +209,7 @@ def read_fit(path):
                 parsed = rest[0]
             elif key == "ring_log_hz" and len(rest) == 3:
                 parsed = tuple(float(value) for value in rest)
-            elif key in EDGE_KEYS and len(rest) == 1:
+            elif key in EDGE_KEYS + DRIFT_KEYS and len(rest) == 1:
                 parsed = float(rest[0])
             elif key == "dac_a" and len(rest) == 2:
                 code, current = int(rest[0]), float(rest[1])
@@ -173,6 +227,8 @@ def read_fit(path):
     required = ("corner", "ring_log_hz")
     if any(key in values for key in EDGE_KEYS):
         required += EDGE_KEYS
+    if any(key in values for key in DRIFT_KEYS):
+        required += DRIFT_KEYS
     missing = [key for key in required if key not in values]
     if missing:
         raise FitError(f"{path}: missing {', '.join(missing)}")
@@ -180,7 +236,7 @@ def read_fit(path):
         raise FitError(f"{path}: {len(dac)} DAC codes, {CODES} expected")
     fit = Fit(corner=values["corner"], ring_log=values["ring_log_hz"],
               dac_a=[dac[code] for code in range(CODES)],
-              **{key: values[key] for key in EDGE_KEYS if key in values})
+              **{key: values[key] for key in EDGE_KEYS + DRIFT_KEYS if key in values})
     return fit.check()
 
 
