@@ -20,6 +20,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 from benches import crossed
 from yamgate import bench, sim
+from yamgate.characterise import trimmed_code
 
 REPORT = sim.ROOT / "doc" / "drift.rst"
 WORK = sim.ROOT / "build" / "drift"
@@ -46,13 +47,6 @@ def setup(corner, vdd=None, temp=None, name="base"):
     work.mkdir(parents=True, exist_ok=True)
     return bench.Setup(header=header, netlist=crossed.netlist(), workdir=work,
                        vdd=float(values["vdd"]), corner=corner)
-
-
-def trimmed_code(frequency_reset):
-    """Code nearest above the target by the linear law through the reset code."""
-    guess = math.ceil((bench.OFFSET_UNITS + bench.RESET_CODE) * bench.TARGET_HZ
-                      / frequency_reset - bench.OFFSET_UNITS)
-    return min(max(guess, 0), 255)
 
 
 def run_corner(corner):

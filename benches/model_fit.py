@@ -1,7 +1,8 @@
 # ==============================================================================
 # model_fit.py  Model parameter files of the three corners
 # ==============================================================================
-"""Characterises the extracted core at each locked corner and writes
+"""Characterises the extracted core at each locked corner, with the drift
+terms of the drift bench (benches/drift_terms.py), and writes
 model/fit/CORNER.txt:
 
     python3 -m benches.model_fit [-j JOBS]
@@ -28,8 +29,12 @@ def fit_corner(corner):
                         vdd=float(table["vdd"]), corner=corner)
     log = lambda text: print(f"{corner}: {text}", file=sys.stderr)
     fit = characterise.characterise(setup, log)
+    # the drift terms from the runs of the drift bench, at the corner's own
+    # temperature and supply
+    drift = characterise.drift_runs(setup, float(table["temp"]), log)
+    fit = characterise.with_drift(fit, drift)
     model.write_fit(fit, FITS / f"{corner}.txt", f"{GENERATOR} at corner {corner}")
-    return corner, fit.frequency(bench.RESET_CODE)
+    return corner, fit.frequency(bench.RESET_CODE), drift
 
 
 def main():
@@ -39,8 +44,10 @@ def main():
     if not EXTRACTED.is_file():
         raise SystemExit(f"{EXTRACTED} is missing: run make layout and signoff extract first")
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for corner, frequency in pool.map(fit_corner, CORNERS):
-            print(f"{corner}: model at code {bench.RESET_CODE} runs at {frequency:.2f} Hz")
+        for corner, frequency, drift in pool.map(fit_corner, CORNERS):
+            print(f"{corner}: model at code {bench.RESET_CODE} runs at {frequency:.2f} Hz; "
+                  f"at code {drift['code']} {drift['temp_pct_per_10k']:+.4f}% per 10 K, "
+                  f"{drift['supply_pct_per_10mv']:+.4f}% per 10 mV")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ the calibration at a corner (characterise, write the fit, run ycal's search
 against the model). The fit itself, its file and the model runs are in
 yamgate/model.py, which imports nothing from here."""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -342,3 +343,130 @@ def trim(setup, generator, log=print):
         "model_pretrim_error_pct": bench.error_pct(fit.frequency(bench.RESET_CODE)),
         "model_posttrim_error_pct": bench.error_pct(fit.frequency(code)),
     }
+
+
+# ------------------------------------------------------------------------------
+# Drift terms
+# ------------------------------------------------------------------------------
+# Free-running runs of reference, DAC and core (as bench.ring_frequency runs
+# them) at the calibrated code, at the corner's temperature and supply, then
+# with each moved by one step toward the inside of the specified range.
+
+TEMP_RANGE_C = (0.0, 70.0)
+VDD_RANGE_V = (1.08, 1.32)
+TEMP_STEP_K = 10.0
+VDD_STEP_V = 0.030
+RANGE_SLACK = 1e-9
+
+# The temperature and supply that a run sees. A .temp line after the included
+# header overrides the header's (ngspice keeps the last one; an ".options temp"
+# line does not), so each run measures its own, and a move that did not take
+# effect stops the bench. The probe carries no current into the circuit.
+PROBE = f"""* the temperature and supply as the run sees them
+Bprobe_temp  probe_temp  0  V=temper
+Rprobe_temp  probe_temp  0  1e6
+.save v(probe_temp) v(vdda)
+.meas tran probe_temp_c find v(probe_temp) at={bench.RELEASE_S:g}
+.meas tran probe_vdda_v find v(vdda) at={bench.RELEASE_S:g}
+"""
+PROBE_TOLERANCE = 1e-6
+
+
+def toward_inside(value, step, bounds):
+    """value moved by step toward the inside of bounds: up, unless that
+    leaves them, then down."""
+    low, high = bounds
+    if not (step > 0 and low - RANGE_SLACK <= value <= high + RANGE_SLACK):
+        raise ValueError(f"{value!r} is outside {low:g} to {high:g} or step {step!r} is not positive")
+    moved = value + step if value + step <= high + RANGE_SLACK else value - step
+    if moved < low - RANGE_SLACK:
+        raise ValueError(f"no step of {step:g} from {value:g} stays within {low:g} to {high:g}")
+    return moved
+
+
+def trimmed_code(frequency_reset):
+    """Code nearest above the target by the linear law through the reset code."""
+    if not (frequency_reset > 0 and math.isfinite(frequency_reset)):
+        raise measure.MeasurementError(f"frequency {frequency_reset!r} at the reset code")
+    guess = math.ceil((bench.OFFSET_UNITS + bench.RESET_CODE) * bench.TARGET_HZ
+                      / frequency_reset - bench.OFFSET_UNITS)
+    return min(max(guess, 0), 255)
+
+
+def drift_terms(base_hz, temp_hz, supply_hz, temp_step_k, vdd_step_v):
+    """ln f slopes against temperature (1/K) and supply (1/V), and the
+    frequency change they give per 10 K and per 10 mV in percent, from runs
+    at the base conditions and with temperature or supply moved by the
+    signed steps."""
+    for name, value in (("base", base_hz), ("moved temperature", temp_hz),
+                        ("moved supply", supply_hz)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise measure.MeasurementError(f"frequency at the {name} is {value!r}")
+    for name, value in (("temperature", temp_step_k), ("supply", vdd_step_v)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value != 0):
+            raise measure.MeasurementError(f"{name} step {value!r} is not a finite move")
+    per_k = math.log(temp_hz / base_hz) / temp_step_k
+    per_v = math.log(supply_hz / base_hz) / vdd_step_v
+    return {
+        "temp_pct_per_10k": 100.0 * math.expm1(10.0 * per_k),
+        "supply_pct_per_10mv": 100.0 * math.expm1(0.010 * per_v),
+        "drift_temp_per_k": per_k,
+        "drift_vdd_per_v": per_v,
+    }
+
+
+def probed_frequency(setup, code, temp, vdd, log=print):
+    """Free-running frequency at a code, as bench.ring_frequency runs it,
+    with the probe; the temperature and supply the run saw must be temp and
+    vdd. Returns the frequency and what the run saw."""
+    probed = dataclasses.replace(setup, netlist=setup.netlist + PROBE)
+    frequency = bench.ring_frequency(probed, code, log)
+    seen = sim.figures((setup.workdir / f"ring_{code}.log").read_text())
+    if "probe_temp_c" not in seen or "probe_vdda_v" not in seen:
+        raise sim.SimulationError(f"{setup.workdir}: the run measured no temperature or supply")
+    for name, wanted in (("probe_temp_c", temp), ("probe_vdda_v", vdd)):
+        if abs(seen[name] - wanted) > PROBE_TOLERANCE * max(1.0, abs(wanted)):
+            raise sim.SimulationError(f"{setup.workdir}: {name} = {seen[name]:g}, "
+                                      f"{wanted:g} was meant")
+    return frequency, seen["probe_temp_c"], seen["probe_vdda_v"]
+
+
+def drift_runs(setup, temp, log=print):
+    """Four free-running runs: at the reset code, whose frequency gives the
+    calibrated code by the linear law; at that code at the setup's own
+    temperature (temp, C) and supply; with the temperature moved TEMP_STEP_K
+    and with the supply moved VDD_STEP_V toward the inside of their ranges.
+    The base runs take the setup's header as it is; a moved temperature is
+    one .temp line after it, a moved supply the source and code levels."""
+    moved_temp = toward_inside(temp, TEMP_STEP_K, TEMP_RANGE_C)
+    moved_vdd = round(toward_inside(setup.vdd, VDD_STEP_V, VDD_RANGE_V), 9)
+    found = {"temp_c": temp, "vdd_v": setup.vdd, "moved_temp_c": moved_temp,
+             "moved_vdd_v": moved_vdd}
+
+    def run(name, code, header, run_temp, vdd):
+        workdir = setup.workdir / f"drift_{name}"
+        workdir.mkdir(parents=True, exist_ok=True)
+        moved = dataclasses.replace(setup, header=header, vdd=vdd, workdir=workdir)
+        frequency, found[f"{name}_seen_temp_c"], found[f"{name}_seen_vdd_v"] = \
+            probed_frequency(moved, code, run_temp, vdd, log)
+        found[f"{name}_hz"] = frequency
+        return frequency
+
+    reset_hz = run("reset", bench.RESET_CODE, setup.header, temp, setup.vdd)
+    found["code"] = code = trimmed_code(reset_hz)
+    base_hz = run("base", code, setup.header, temp, setup.vdd)
+    header = setup.header if setup.header.endswith("\n") else setup.header + "\n"
+    temp_hz = run("temp", code, header + f".temp {moved_temp:g}\n", moved_temp, setup.vdd)
+    supply_hz = run("supply", code, setup.header, temp, moved_vdd)
+    found.update(drift_terms(base_hz, temp_hz, supply_hz, moved_temp - temp,
+                             moved_vdd - setup.vdd))
+    log(f"# drift at code {code}: {found['temp_pct_per_10k']:+.4f}% per 10 K, "
+        f"{found['supply_pct_per_10mv']:+.4f}% per 10 mV")
+    return found
+
+
+def with_drift(fit, found):
+    """The fit with the drift terms of drift_runs."""
+    return dataclasses.replace(fit, temp_c=found["temp_c"], vdd_v=found["vdd_v"],
+                               drift_temp_per_k=found["drift_temp_per_k"],
+                               drift_vdd_per_v=found["drift_vdd_per_v"]).check()
