@@ -218,6 +218,14 @@ def test_partial_drift_terms_fail_the_check():
         drifting(per_v=float("nan")).check()
 
 
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_committed_fits_hold_edges_and_drift_terms(corner):
+    fit = model.read_fit(sim.ROOT / "model" / "fit" / f"{corner}.txt")
+    limits = sim.corners()[corner]
+    assert fit.corner == corner and fit.has_edges and fit.has_drift
+    assert (fit.temp_c, fit.vdd_v) == (limits["temp"], limits["vdd"])
+
+
 DRIFT_BENCH = """`timescale 1ns / 1ps
 module drift_tb;
   logic [7:0] code = 8'd%d;
