@@ -17,7 +17,7 @@ import textwrap
 
 
 from benches import crossed
-from yamgate import bench, measure, model, sim
+from yamgate import bench, characterise, measure, sim
 
 REPORT = sim.ROOT / "doc" / "code_step.rst"
 WORK = sim.ROOT / "build" / "code_step"
@@ -44,7 +44,7 @@ def run():
     setup.netlist = crossed.netlist()
     setup.workdir.mkdir(parents=True, exist_ok=True)
     log = lambda text: print(text, file=sys.stderr)
-    code, _ = model.trim(setup, "python3 -m benches.code_step at corner tt", log)
+    code, _ = characterise.trim(setup, "python3 -m benches.code_step at corner tt", log)
     if code >= 255:
         raise sim.SimulationError(f"code {code} leaves no step up")
 
