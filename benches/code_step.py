@@ -1,10 +1,10 @@
 # ==============================================================================
-# code_step.py  Reception across a one-LSB step of the held code
+# code_step.py  Reception across a tracking step of the held code
 # ==============================================================================
 """Receives the macro bench's pattern on the extracted core at tt while the
-held code moves one LSB up in the middle of the 12-bit run of ones, as a
-tracking step does, with the data 0.5% slow, so that the faster ring after
-the step pulls the samples of the run further early. Writes the figures,
+held code moves two LSB up, the largest step that track makes, in the middle
+of the 12-bit run of ones, with the data 0.5% slow, so that the faster ring
+after the step pulls the samples of the run further early. Writes the figures,
 failures included, to doc/code_step.rst:
 
     python3 -m benches.code_step
@@ -22,6 +22,7 @@ from yamgate import bench, characterise, measure, sim
 REPORT = sim.ROOT / "doc" / "code_step.rst"
 WORK = sim.ROOT / "build" / "code_step"
 RATE_PPM = -5000
+STEP_LSB = 2
 # sixth bit of the run of ones, the first bit of the pattern being a zero
 STEP_BIT = 7
 
@@ -45,7 +46,7 @@ def run():
     setup.workdir.mkdir(parents=True, exist_ok=True)
     log = lambda text: print(text, file=sys.stderr)
     code, _ = characterise.trim(setup, "python3 -m benches.code_step at corner tt", log)
-    if code >= 255:
+    if code + STEP_LSB > 255:
         raise sim.SimulationError(f"code {code} leaves no step up")
 
     bit_time = 1.0 / (bench.TARGET_HZ * (1.0 + RATE_PPM * 1e-6))
@@ -56,8 +57,8 @@ def run():
     saves = ["v(din)", "v(rx_clk)", "v(rx_data)", "v(ddin_b)"]
     data, cap = bench.run_receive(setup, code, bench.data_points(levels, starts, setup.vdd),
                                   starts[-1] + bit_time, saves,
-                                  f"code step {code} to {code + 1}, rate {RATE_PPM:+d} ppm",
-                                  "code_step", log, code_step=(step_time, code + 1))
+                                  f"code step {code} to {code + STEP_LSB}, rate {RATE_PPM:+d} ppm",
+                                  "code_step", log, code_step=(step_time, code + STEP_LSB))
 
     time = data["time"]
     delay = bench.delay_of(time, data["v(din)"], time, data["v(ddin_b)"], setup.vdd)
@@ -75,9 +76,9 @@ def report(found, commit):
     text = [("The receive deck of the sign-off (every analog block, ycore extracted, the "
              "sampler and ring clock gate, the held code as levels) received the preamble "
              "and the 32-bit pattern at tt with the data 0.5% slow, while the held code "
-             f"moved from {found['code']} to {found['code'] + 1} at "
+             f"moved from {found['code']} to {found['code'] + STEP_LSB} at "
              f"{found['step_time'] * 1e6:.1f} us, in the middle of the 12-bit run of ones, "
-             "as a tracking step moves it. The code is the one that the model's calibration "
+             "as the largest tracking step moves it. The code is the one that the model's calibration "
              f"picks at tt. The run is ``make code-step`` on commit {commit} "
              f"({datetime.date.today().isoformat()}), at a {found['cap'] * 1e6:g} us step cap."),
             (f"It made {found['errors']} bit errors, and the din to ddin_b delay was "
