@@ -72,9 +72,9 @@ def packets_of(log):
 
 
 def summary(log):
-    """The log without its packet and sample lines."""
+    """The log without its packet, sample and trace lines."""
     return "\n".join(line for line in log.splitlines()
-                     if line.split()[:1] not in (["packet"], ["sample"]))
+                     if line.split()[:1] not in (["packet"], ["sample"], ["trace"]))
 
 
 # ------------------------------------------------------------------------------

@@ -20,6 +20,7 @@ module track_tb;
 
   localparam real    TICK_NS         = 1e6;      // conditions and frequency sampled every 1 ms
   localparam real    RAMP_K_PER_TICK = 0.001;    // 1 K/s
+  localparam integer TRACE_TICKS     = 100;
   localparam real    TEMP_LOW_C      = 0.0;
   localparam real    TEMP_HIGH_C     = 70.0;
   // Not a whole number of slots, so packets meet windows now and then, as
@@ -410,6 +411,10 @@ module track_tb;
     end
   endtask
 
+  // The error is also printed every TRACE_TICKS ticks, for the datasheet's
+  // plot of error against temperature.
+  integer ticks_done = 0;
+
   task automatic ramp_leg(input real goal);
     real direction;
     direction = goal > temp_now ? 1.0 : -1.0;
@@ -418,6 +423,10 @@ module track_tb;
       if ($abs(goal - temp_now) <= RAMP_K_PER_TICK) set_temperature(goal);
       else                                            set_temperature(temp_now + direction * RAMP_K_PER_TICK);
       ramp_sample();
+      ticks_done = ticks_done + 1;
+      if (ticks_done % TRACE_TICKS == 0)
+        $display("trace %0.3f %0.3f %0d %0.4f", $realtime * 1e-9, temp_now, c,
+                 100.0 * frequency_error());
     end
   endtask
 

@@ -55,6 +55,8 @@ SOURCES = {
     "reset_tb": "RTL with the held-code cells",
     "flow": "routed gate-level netlist",
     "ytrim": "schematic with ycal's ports driven",
+    "drift": "extracted ycore, other blocks schematic",
+    "track": "RTL with the held-code cells, model with drift terms",
 }
 
 FIELD = re.compile(r"\{\{([^{}]+)\}\}")

@@ -161,12 +161,48 @@ def plot_release(runs):
     figure.savefig(IMAGES / "pd_release.png", dpi=80)
 
 
+# ------------------------------------------------------------------------------
+# Error in track over the temperature ramp
+# ------------------------------------------------------------------------------
+
+def ramp_trace(log):
+    """Time, temperature, code and error in percent from the track bench's
+    trace lines of one fit."""
+    rows = []
+    for line in log.read_text().splitlines():
+        fields = line.split()
+        if fields[:1] != ["trace"]:
+            continue
+        if len(fields) != 5:
+            raise SystemExit(f"{log}: cannot read '{line}'")
+        rows.append([float(field) for field in fields[1:]])
+    if len(rows) < 2:
+        raise SystemExit(f"{log}: fewer than two trace lines")
+    return np.array(rows).T
+
+
+def plot_track(runs):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        _, temperature, _, error = ramp_trace(runs / "track" / "tt" / f"track_tb_{corner}.log")
+        axis.plot(temperature, error, linewidth=0.8, label=f"{corner} fit")
+    axis.axhspan(-1.2, 1.2, color="0.93", label="+-1.2%")
+    axis.set_xlabel("temperature (C), ramp at 1 K/s")
+    axis.set_ylabel("free-running error (%)")
+    axis.set_xlim(0, 70)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "track_ramp.png", dpi=80)
+
+
 def main():
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else sim.ROOT / "build/signoff/yamgate/spec"
     IMAGES.mkdir(parents=True, exist_ok=True)
     plot_frequency(runs)
     plot_first_edge(runs)
     plot_release(runs)
+    plot_track(runs)
 
 
 if __name__ == "__main__":
