@@ -823,3 +823,41 @@ falls 0.7 to 1.0% per 10 mV, because the starving current does not follow the
 supply while the swing does. A code trimmed once therefore holds a 12-bit run
 over only about 3.5 K or 15 to 20 mV. The specification has no row on it; the
 finding is R20 of the design review and is not repaired.
+
+9. Track
+========
+
+9.1 One LSB a second behind a 1 K/s ramp
+----------------------------------------
+
+The first cut of track stepped one LSB after each kept window, one window a
+second. The drift bench gives 3.2, 3.6 and 5.5% per 10 K at tt, slow and fast,
+so a 1 K/s ramp moves the ring 0.32 to 0.55% a second, as much as one LSB at
+the calibrated codes (0.34 to 0.53%). The lag grew until a window lost to a
+packet pushed the error past the limit: the track bench gave 1.261% at slow
+and 1.223% at tt against 1.2% (drift terms of the earlier record). A count
+more than 7 off now steps two LSB, at most 13.2 counts, so the code still lands
+inside the dead band, and a discarded window is followed by one more 7.8 ms
+later instead of a whole second later. With the fits of ``make model-fit``
+the worst error over the ramp is 1.088% at fast, 0.92% at slow and 0.86% at
+tt. A dead band of +-5 counts with two LSB beyond +-9 gave 1.008% but was not
+kept, because +-6 counts is the band that the plan's hunting budget was worked
+for.
+
+9.2 Synchronisers after a wake-up
+---------------------------------
+
+ycal's stby and pd synchronisers sit behind the same clock gate as the rest of
+the window logic, so they held the level they last saw when the clocks
+stopped. A pd that ended during the gated interval then discarded the next,
+clean window too (pd from 58.245 to 58.275 s, window at 59.125 s discarded in
+the track bench at tt). The rx_data synchroniser was already masked for three
+ref_clk periods after a wake-up; stby and pd are now masked with it.
+
+9.3 ycal in the flow's core
+---------------------------
+
+With track, ycal grew from 287 to 511 cells (111 flip-flops, three clock
+gates), and global placement stopped at 109% utilisation of the 100 um core.
+The flow's core is now 130 um square inside a 170 um die; routed, it has no
+violation and positive setup and hold slack at slow and fast.

@@ -190,16 +190,16 @@ a reviewer who had no part in it. The table gives the findings and their state.
 
 The drift record (``make drift``) ran the ring at a fixed code near 10 kHz at
 each corner with the supply and the temperature moved. The table gives the
-finding and its state.
+finding and how it is now covered.
 
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | #   | Severity | Failing case                                | Fix or state                                | Covered by                               |
 +=====+==========+=============================================+=============================================+==========================================+
-| R20 | serious  | A code trimmed once drifts with the         | Not repaired: a reference whose current has | doc/drift.rst, datasheet Section 7;      |
-|     |          | conditions: the ring runs 3.6 to 3.8%       | a flat temperature coefficient, and a ring  | pending item temperature_drift           |
-|     |          | faster per 10 K and 0.7 to 1.0% slower per  | swing that does not follow the supply, are  |                                          |
-|     |          | 10 mV, because the reference current is     | not built. The datasheet states the drift   |                                          |
-|     |          | PTAT and the ring swing follows the supply. | and the longest run that it allows.         |                                          |
+| R20 | serious  | A code trimmed once drifts with the         | Followed by track (Section 7): ycal keeps   | drift_temp and drift_supply (drift       |
+|     |          | conditions: the ring runs 3.6 to 3.8%       | the held code on target while the macro     | bench, every corner); track_ramp_error   |
+|     |          | faster per 10 K and 0.7 to 1.0% slower per  | receives. A reference whose current has a   | (track bench, 1 K/s over 0 to 70 C);     |
+|     |          | 10 mV, because the reference current is     | flat temperature coefficient is not built   | doc/drift.rst                            |
+|     |          | PTAT and the ring swing follows the supply. | and stays on the pending list.              |                                          |
 |     |          | A 12-bit run holds for only about 3.5 K or  |                                             |                                          |
 |     |          | 15 to 20 mV of change after the trim.       |                                             |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
@@ -243,4 +243,44 @@ it.
 |     |          |                                             | The receive transient, the                  |                                          |
 |     |          |                                             | characterisations and the decks were cut,   |                                          |
 |     |          |                                             | each cut compared at the worst corner.      |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+
+7. Findings on the plan for track
+=================================
+
+The plan for track was given to one reviewer who had no part in it, who
+worked its sequences and budgets through concrete cases. The table gives each
+finding with its fix and the bench, row or record that covers it.
+
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| #   | Severity | Failing case                                | Fix                                         | Covered by                               |
++=====+==========+=============================================+=============================================+==========================================+
+| R25 | serious  | Track as first planned counted every        | A window in which rx_data changed (sampled  | track_failures and track_packet_errors   |
+|     |          | window: a continuous stream at -0.5% gives  | on ref_clk) or stby or pd was high is       | (track bench: a 20 s stream at -0.5%     |
+|     |          | a count of 1243.75 whatever the ring does,  | discarded. The synchronisers are masked for | with no step, stby for 1 ms early and    |
+|     |          | so the code walked up about 4% in 5 s, and  | three periods after each wake-up, because   | late in windows)                         |
+|     |          | a stby or pd shorter than 3.75 ms stepped   | they still hold the last slot's levels.     |                                          |
+|     |          | the code the wrong way.                     |                                             |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R26 | serious  | A +-3% plausibility guard kept track from   | Every kept window steps toward the target;  | track_entry_time and track_failures      |
+|     |          | starting from a code stored 8 K away or     | a window with no answer is discarded and    | (track bench: entry from a code trimmed  |
+|     |          | after a 35 mV supply step, and a long pd    | track goes on.                              | 40 K away, pd across a window's end and  |
+|     |          | across a window end reached the search's    |                                             | start, a later window steps)             |
+|     |          | answer timeout, which ended track.          |                                             |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R27 | serious  | Raising cal_en handed the DAC to ycal's     | ytrim selects the DAC code and ycore's      | track bench (entry and exit during a     |
+|     |          | cal_code, which is 0 in reset, for at least | free-running input by cal_en AND NOT track  | packet, cal_en lowered at every ref_clk  |
+|     |          | the 61 us synchroniser, so the ring ran at  | and feeds the latch input from cal_code     | period around a step); held_code (ytrim  |
+|     |          | about 55% of its frequency and bits in      | whenever cal_en is high, so ycal acts only  | deck, track cases); make code-step (a    |
+|     |          | flight were lost. Leaving track had no      | through cal_load. cal_done is low from a    | two-LSB step inside a 12-bit run on      |
+|     |          | handshake, so cal_en could fall inside a    | window's start until its step is loaded,    | transistors, recorded)                   |
+|     |          | strobe.                                     | and the SoC lowers cal_en only while        |                                          |
+|     |          |                                             | cal_done is high.                           |                                          |
++-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
+| R28 | serious  | Track's power was budgeted at 30 nW, but    | One window in eight (one a second), with    | rx_power_track and rx_power_track_step   |
+|     |          | ycal's flip-flops clocked continuously draw | ycal's counters and state behind kit clock  | (macro bench, every corner, ycal's       |
+|     |          | about 57 nW, so receive with track came to  | gates in between; a single window per       | window and gated-interval currents from  |
+|     |          | about 287 nW against 300.                   | cal_en pulse with vddc cut between for the  | transients of its gate-level netlist)    |
+|     |          |                                             | lowest power. Track power is measured on    |                                          |
+|     |          |                                             | the gate-level netlist.                     |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
