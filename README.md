@@ -7,7 +7,9 @@ An XNOR edge detector resets a three-stage current-starved ring oscillator at
 every data transition, so phase error clears at each edge and the first
 sampling clock rises half a period later, in the centre of the delayed bit. An
 8-bit current-steering DAC with an offset of 130 units sets the starving
-current, and its code is trimmed once against a 32.768 kHz crystal.
+current, and its code is trimmed once against a 32.768 kHz crystal. In track
+the same logic keeps the held code on target while the macro receives, so the
+code follows temperature and supply.
 
 ## 1. Block diagram
 
@@ -19,7 +21,7 @@ The data path and the bias chain are shown below. Every square-up chain
                           └─► ystage (delay copy, x3 bias) ─► ysquare ─► ddin_b ─┘  │
  yref ─► ydac ─► ymirror ─► vbn, vbp ─► ring (ystage x3, reset to O1 O2 O3 = 1 0 1) ◄┘
    ▲        ▲ code[7:0]                     O3 ─► ysquare ─► rx_clk ─► sampler ─► rx_data
-  pd      ytrim (held code, isolation, clock gating) ◄── ycal (search, on vddc) ◄── ref_clk
+  pd      ytrim (held code, isolation, clock gating) ◄── ycal (search, track, on vddc) ◄── ref_clk
 ```
 
 The analog blocks are one SPICE file each in `spice/`, and the calibration
@@ -30,10 +32,10 @@ logic is synthesisable SystemVerilog.
 | yref | `spice/yref.spice` | weak-inversion beta multiplier, K = 8, rhigh with a triode PMOS string, start-up, power-down switches |
 | ydac | `spice/ydac.spice` | 255 binary-weighted PMOS units and 130 offset units (0.4/40 um fingers), master, release branch for power-down exit |
 | ycore | `spice/ycore.spice`, `layout/ycore.py` | ring of three ystage, delay stage on a x3 bias leg, yxnor, three ysquare chains, ymirror with a release branch for vbp; drawn, and simulated from its extracted layout |
-| ytrim | `spice/ytrim.spice` | kit cells: held code in latches with reset (code 109 on rst_n), a latch input select that lags the strobe, code gate by cal_en, cal_en gates on every vddc input, clock gating for calibration, rx_data sampler |
-| ycal | `rtl/ycal.sv` | successive-approximation search, 12-bit window counter on ref_clk, 11-bit saturating ring counter, two-flop handshakes, timeouts; synthesised to kit cells by `make synth` |
+| ytrim | `spice/ytrim.spice` | kit cells: held code in latches with reset (code 109 on rst_n), a latch input select that lags the strobe, DAC code gate and ycore's free-running input by cal_en AND NOT track, cal_en gates on every vddc input and on the levels into ycal (held code, track, rx_data, stby, pd), clock gating for calibration, rx_data sampler |
+| ycal | `rtl/ycal.sv` | successive-approximation search, or track (one window in eight, one or two LSB toward the target, discarded windows), 12-bit window counter on ref_clk, 11-bit saturating ring counter, two-flop handshakes, timeouts, kit clock gates between track windows; synthesised to kit cells by `make synth` |
 | yamgate_rx, yamgate | `spice/yamgate.spice` | `yamgate_rx` holds every block but ycal, with ycal's ports; `yamgate` adds ycal's gate-level netlist |
-| model | `model/yamgate_model.sv` | real-number model of the CDR in Icarus, fitted at each corner by `benches/model.py` |
+| model | `model/yamgate_model.sv` | real-number model of the CDR in Icarus with temperature and supply terms, fitted at each corner by `benches/model.py` (characterisation in `yamgate/characterise.py`, fit file, search and packets in `yamgate/model.py`) |
 
 ## 2. Results
 
@@ -221,9 +223,10 @@ switched apart.
 | rst_n | in | vddd | low while vddd comes up: loads the reset code 109 |
 | trim_in[7:0], trim_load | in | vddd | a stored code and its load strobe |
 | trim_out[7:0] | out | vddd | the held code |
-| cal_en | in | vddd | high during calibration: the ring free-runs, ycal drives the DAC |
+| cal_en | in | vddd | high during calibration: with track low the ring free-runs and ycal drives the DAC |
+| track | in | vddd | with cal_en high: the macro receives and ycal keeps the held code on target; steady while cal_en is high |
 | ref_clk | in | vddc | 32.768 kHz reference for calibration, may float while cal_en is low |
-| cal_done, cal_timeout | out | vddc | search finished, or ended by its timeout with the held code unchanged |
+| cal_done, cal_timeout | out | vddc | search finished, or ended by its timeout with the held code unchanged; in track, cal_done is high between windows |
 | rx_clk, rx_data | out | vdda, vddd | recovered clock and data |
 
 ## 5. Documents
