@@ -13,7 +13,7 @@ import os
 import sys
 
 from benches import crossed
-from yamgate import bench, characterise, measure, sim
+from yamgate import activity, bench, characterise, measure, sim
 
 # the whole receiver at the 0.1 us cap takes about 40 CPU-minutes
 WHOLE_TIMEOUT_S = 7200
@@ -93,6 +93,21 @@ def main():
     print(f"i_ycal_na = {idle * 1e9:.3f}")
     print(f"rx_power_vddc_cut_nw = {cut * setup.vdd * 1e9:.3f}")
     print(f"rx_power_nw = {(cut + idle) * setup.vdd * 1e9:.3f}")
+
+    # Receive power in track, once a corner: both rates would give the same
+    # figures, so only the run at the positive rate takes them. ycal's
+    # switching power comes from its gate-level activity in track, and its
+    # leakage is the idle current above.
+    if rate_ppm > 0 and not options.whole:
+        power = {phase: activity.power_of(activity.dump(phase, setup.workdir), setup.corner,
+                                          setup.workdir)
+                 for phase in activity.PHASES}
+        track = activity.track_currents(power["window"], power["sleep"], idle, setup.vdd)
+        for name in ("window", "sleep"):
+            print(f"i_ycal_{name}_na = {track[name] * 1e9:.3f}")
+        print(f"i_ycal_track_na = {track['held'] * 1e9:.3f}")
+        print(f"rx_power_track_nw = {(cut + track['held']) * setup.vdd * 1e9:.3f}")
+        print(f"rx_power_track_step_nw = {(cut + track['single']) * setup.vdd * 1e9:.3f}")
 
 
 if __name__ == "__main__":
