@@ -1,4 +1,4 @@
-ytrim function through the yamgate_rx ports: reset, held code, calibration path, floating inputs
+ytrim function through the yamgate_rx ports: reset, held code, search and track paths, floating inputs
 * ==============================================================================
 * ytrim_tb.sp  Held code, its reset and the calibration path of the receiver
 * ==============================================================================
@@ -12,8 +12,8 @@ ytrim function through the yamgate_rx ports: reset, held code, calibration path,
 Vvdda  vdda  0  pwl(0 0 2u {vdd})
 Vvddd  vddd  0  pwl(0 0 2u {vdd})
 
-* vddc is cut at 41 us, its rail discharged through the switch resistance
-Vvddc  vddc_src  0  pwl(0 0 2u {vdd} 41u {vdd} 41.01u 0)
+* vddc is cut at 47 us, its rail discharged through the switch resistance
+Vvddc  vddc_src  0  pwl(0 0 2u {vdd} 47u {vdd} 47.01u 0)
 Rvddc  vddc_src  vddc  1k
 
 * ------------------------------------------------------------------------------
@@ -22,7 +22,7 @@ Rvddc  vddc_src  vddc  1k
 * pd keeps the analog blocks quiet, so rx_clk stays low
 Vpd    pd_src    0  pwl(0 0 2u {vdd})
 Rpd    pd_src    pd  10k
-Vstby  stby_src  0  0
+Vstby  stby_src  0  pwl(0 0 40.2u 0 40.21u {vdd})
 Rstby  stby_src  stby  10k
 Vdin   din_src   0  0
 Rdin   din_src   din  20k
@@ -31,10 +31,12 @@ Rdin   din_src   din  20k
 Vrst   rst_src   0  pwl(0 0 5u 0 5.01u {vdd})
 Rrst   rst_src   rst_n  10k
 
-* cal_en high from 24.2 us to 37.2 us, both edges while ref_clk is low
-Vcen   cen_src   0  pwl(0 0 24.2u 0 24.21u {vdd} 37.2u {vdd} 37.21u 0)
+* cal_en high from 24.2 us to 37.2 us for a search and from 38.2 us to
+* 43.2 us in track, every edge while ref_clk is low
+Vcen   cen_src   0  pwl(0 0 24.2u 0 24.21u {vdd} 37.2u {vdd} 37.21u 0
++                    38.2u 0 38.21u {vdd} 43.2u {vdd} 43.21u 0)
 Rcen   cen_src   cal_en  10k
-Vtrk   trk_src   0  0
+Vtrk   trk_src   0  pwl(0 0 37.8u 0 37.81u {vdd})
 Rtrk   trk_src   track   10k
 
 * ------------------------------------------------------------------------------
@@ -65,31 +67,38 @@ Rtld   tld_src   trim_load  10k
 * Calibration side, as ycal drives it
 * ------------------------------------------------------------------------------
 * cal_code is 0, 43 (0x2B) from 16 us and 212 (0xD4) from 33 us. 0x2B reads
-* 0xD4 with its bit order reversed, so a swapped bus fails every check. The
-* code clears 10 ns after cal_en has fallen, as ycal's reset clears it.
-Vcc0   cc_src0  0  pwl(0 0 16u 0 16.01u {vdd} 33u {vdd} 33.01u 0)
-Vcc1   cc_src1  0  pwl(0 0 16u 0 16.01u {vdd} 33u {vdd} 33.01u 0)
+* 0xD4 with its bit order reversed, so a swapped bus fails every check. In
+* track it is 211 (0xD3), one LSB under the held 212, from 39.5 us. The code
+* clears 10 ns after cal_en has fallen, as ycal's reset clears it.
+Vcc0   cc_src0  0  pwl(0 0 16u 0 16.01u {vdd} 33u {vdd} 33.01u 0
++                    39.5u 0 39.51u {vdd} 43.21u {vdd} 43.22u 0)
+Vcc1   cc_src1  0  pwl(0 0 16u 0 16.01u {vdd} 33u {vdd} 33.01u 0
++                    39.5u 0 39.51u {vdd} 43.21u {vdd} 43.22u 0)
 Vcc2   cc_src2  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0)
 Vcc3   cc_src3  0  pwl(0 0 16u 0 16.01u {vdd} 33u {vdd} 33.01u 0)
-Vcc4   cc_src4  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0)
+Vcc4   cc_src4  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0
++                    39.5u 0 39.51u {vdd} 43.21u {vdd} 43.22u 0)
 Vcc5   cc_src5  0  pwl(0 0 16u 0 16.01u {vdd} 33u {vdd} 33.01u 0)
-Vcc6   cc_src6  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0)
-Vcc7   cc_src7  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0)
+Vcc6   cc_src6  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0
++                    39.5u 0 39.51u {vdd} 43.21u {vdd} 43.22u 0)
+Vcc7   cc_src7  0  pwl(0 0 33u 0 33.01u {vdd} 37.21u {vdd} 37.22u 0
++                    39.5u 0 39.51u {vdd} 43.21u {vdd} 43.22u 0)
 
 * The first cal_load pulse comes with cal_en low and must be ignored. cal_en
-* falls inside the third, which must keep 212 whole.
+* falls inside the third, which must keep 212 whole. The fourth loads 211 in
+* track.
 Vcld   cld_src  0  pwl(0 0 18u 0 18.01u {vdd} 20u {vdd} 20.01u 0 28u 0 28.01u {vdd} 30u {vdd} 30.01u 0
-+                    36u 0 36.01u {vdd} 37.6u {vdd} 37.61u 0)
++                    36u 0 36.01u {vdd} 37.6u {vdd} 37.61u 0 41.2u 0 41.21u {vdd} 42.2u {vdd} 42.21u 0)
 
-* ref_clk at 500 kHz, nine pulses from 22.5 us to 38.5 us, seven of them
+* ref_clk at 500 kHz, eleven pulses from 22.5 us to 42.5 us, ten of them
 * inside cal_en
-Vref   ref_src  0  pulse(0 {vdd} 22.5u 10n 10n 0.49u 2u 9)
+Vref   ref_src  0  pulse(0 {vdd} 22.5u 10n 10n 0.49u 2u 11)
 
 * Each vddc-domain input is driven through the 10 kOhm on-resistance of its
-* driver until vddc is cut at 41 us. The drivers then let go, and a 10 MOhm
+* driver until vddc is cut at 47 us. The drivers then let go, and a 10 MOhm
 * leak holds every input near mid-rail, the worst case for the input gates.
 .model padswitch sw vt={vdd / 2} vh=0.01 ron=10k roff=1e12
-Vpad   pad_on   0  pwl(0 {vdd} 41u {vdd} 41.01u 0)
+Vpad   pad_on   0  pwl(0 {vdd} 47u {vdd} 47.01u 0)
 Vmid   mid      0  {vdd / 2}
 
 Scc0   cc_src0  cal_code0  pad_on  0  padswitch
@@ -160,7 +169,7 @@ XCo7    trim_out7     0  cparasitic  c=5f
 * Steps are capped at 20 ns. At 0.1 us the slow run stopped at a ref_clk edge
 * with "timestep too small" on pd, the first node that ngspice checks, and at
 * 50 ns it stopped at the trim_load edge once the select latch was added.
-.tran 10n 50u 0 20n
+.tran 10n 56u 0 20n
 
 .control
 run
@@ -168,10 +177,13 @@ linearize v(vddd) v(cal_ref_clk) v(cal_ring_clk) v(rx_data) i(vvddd)
 + v(trim_out0) v(trim_out1) v(trim_out2) v(trim_out3)
 + v(trim_out4) v(trim_out5) v(trim_out6) v(trim_out7)
 + v(x1.c0) v(x1.c1) v(x1.c2) v(x1.c3) v(x1.c4) v(x1.c5) v(x1.c6) v(x1.c7)
++ v(x1.search) v(cal_track) v(cal_stby) v(cal_pd) v(cal_rx_data)
++ v(cal_held0) v(cal_held1) v(cal_held2) v(cal_held3)
++ v(cal_held4) v(cal_held5) v(cal_held6) v(cal_held7)
 
 * vddd current with the vddc inputs driven, then floating
-meas tran driven_a avg i(vvddd) from=38u to=40u
-meas tran float_a  avg i(vvddd) from=45u to=50u
+meas tran driven_a avg i(vvddd) from=44u to=46u
+meas tran float_a  avg i(vvddd) from=51u to=56u
 let driven_na = -driven_a * 1e9
 let float_na  = -float_a * 1e9
 let extra_na  = float_na - driven_na
@@ -185,10 +197,21 @@ let low  = 0.2 * v(vddd)[200]
 
 * held code and DAC code: reset, trim_load, trim_in without strobe,
 * cal_load with cal_en low, gated code, cal_load, new code without
-* strobe, cal_en low inside a cal_load, vddc cut with floating inputs
-compose check_time values 4.5u 12u 15u 22u 26u 32u 35u 39u 44u 49.5u
-compose held_code  values 109  146 146 146 146 43  43  212 212 212
-compose dac_code   values 109  146 146 146 43  43  212 212 212 212
+* strobe, cal_en low inside a cal_load, track entry, track code without
+* strobe, cal_load in track, track held with cal_en low, vddc cut with
+* floating inputs
+compose check_time  values 4.5u 12u 15u 22u 26u 32u 35u 37.7u 39.2u 41u 43u 45u 50u 55.5u
+compose held_code   values 109  146 146 146 146 43  43  212   212   212 211 211 211 211
+compose dac_code    values 109  146 146 146 43  43  212 212   212   212 211 211 211 211
+compose want_search values 0    0   0   0   1   1   1   0     0     0   0   0   0   0
+compose want_en     values 0    0   0   0   1   1   1   0     1     1   1   0   0   0
+compose want_track  values 0    0   0   0   0   0   0   0     1     1   1   1   1   1
+compose want_stby   values 0    0   0   0   0   0   0   0     0     1   1   1   1   1
+
+* pd and rx_data are high from reset on, so their gated levels follow cal_en
+let want_pd      = 0 * check_time + 1
+let want_rx_data = 0 * check_time + 1
+
 let k = 0
 while k < length(check_time)
   let when = check_time[k]
@@ -197,10 +220,13 @@ while k < length(check_time)
     let weight = 2^$bit
     let want_held = floor(held_code[k] / weight) - 2 * floor(held_code[k] / (2 * weight))
     let want_dac  = floor(dac_code[k] / weight) - 2 * floor(dac_code[k] / (2 * weight))
+    let want_gate = want_en[k] * want_held
     let got_held  = v(trim_out$bit)[index]
     let got_dac   = v(x1.c$bit)[index]
+    let got_gate  = v(cal_held$bit)[index]
     let ok_held = want_held * (got_held gt high) + (1 - want_held) * (got_held lt low)
     let ok_dac  = want_dac * (got_dac gt high) + (1 - want_dac) * (got_dac lt low)
+    let ok_gate = want_gate * (got_gate gt high) + (1 - want_gate) * (got_gate lt low)
     if ok_held < 1
       let failures = failures + 1
       echo FAIL trim_out$bit at $&when
@@ -209,12 +235,36 @@ while k < length(check_time)
       let failures = failures + 1
       echo FAIL c$bit at $&when
     end
+    if ok_gate < 1
+      let failures = failures + 1
+      echo FAIL cal_held$bit at $&when
+    end
+  end
+
+  * search only with cal_en high and track low
+  let got = v(x1.search)[index]
+  let ok = want_search[k] * (got gt high) + (1 - want_search[k]) * (got lt low)
+  if ok < 1
+    let failures = failures + 1
+    echo FAIL search at $&when
+  end
+
+  * levels into ycal: their source with cal_en high, low with cal_en low
+  foreach level track stby pd rx_data
+    let source = want_$level
+    let want = want_en[k] * source[k]
+    let got = v(cal_$level)[index]
+    let ok = want * (got gt high) + (1 - want) * (got lt low)
+    if ok < 1
+      let failures = failures + 1
+      echo FAIL cal_$level at $&when
+    end
   end
   let k = k + 1
 end
 
 * the sampler is cleared by rst_n, and rx_clk never rises under pd
-foreach when 4.5e-6 12e-6 49.5e-6
+foreach when 4.5e-6 12e-6 55.5e-6
   let index = floor($when / 10n + 0.5)
   if v(rx_data)[index] lt high
     let failures = failures + 1
@@ -229,7 +279,7 @@ let ring_on = v(cal_ring_clk) gt 0.5 * v(vddd)
 let ref_rises  = floor(mean((ref_on[1,count-1] - ref_on[0,count-2]) gt 0) * (count - 1) + 0.5)
 let ring_rises = floor(mean((ring_on[1,count-1] - ring_on[0,count-2]) gt 0) * (count - 1) + 0.5)
 echo "ref_clk_pulses = $&ref_rises"
-if ref_rises ne 7
+if ref_rises ne 10
   let failures = failures + 1
   echo FAIL cal_ref_clk rises $&ref_rises times
 end
