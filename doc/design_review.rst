@@ -278,9 +278,9 @@ finding with its fix and the bench, row or record that covers it.
 |     |          |                                             | cal_done is high.                           |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
 | R28 | serious  | Track's power was budgeted at 30 nW, but    | One window in eight (one a second), with    | rx_power_track and rx_power_track_step   |
-|     |          | ycal's flip-flops clocked continuously draw | ycal's counters and state behind kit clock  | (macro bench, every corner, ycal's       |
-|     |          | about 57 nW, so receive with track came to  | gates in between; a single window per       | window and gated-interval currents from  |
-|     |          | about 287 nW against 300.                   | cal_en pulse with vddc cut between for the  | transients of its gate-level netlist)    |
-|     |          |                                             | lowest power. Track power is measured on    |                                          |
+|     |          | ycal's flip-flops clocked continuously draw | ycal's counters and state behind kit clock  | (macro bench, every corner: switching    |
+|     |          | about 57 nW, so receive with track came to  | gates in between; a single window per       | power from the gate-level netlist's      |
+|     |          | about 287 nW against 300.                   | cal_en pulse with vddc cut between for the  | activity with the kit's Liberty, leakage |
+|     |          |                                             | lowest power. Track power is measured on    | from a transient of the netlist)         |
 |     |          |                                             | the gate-level netlist.                     |                                          |
 +-----+----------+---------------------------------------------+---------------------------------------------+------------------------------------------+
