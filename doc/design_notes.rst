@@ -861,3 +861,21 @@ With track, ycal grew from 287 to 511 cells (111 flip-flops, three clock
 gates), and global placement stopped at 109% utilisation of the 100 um core.
 The flow's core is now 130 um square inside a 170 um die; routed, it has no
 violation and positive setup and hold slack at slow and fast.
+
+9.4 ycal's track power
+----------------------
+
+A transient of ycal's whole gate-level netlist in ngspice, with ytrim's
+ref_clk path in front, took about a CPU-minute for every clock edge at tt: the
+run of a window had used 20 CPU-minutes without reaching its measured span
+and was stopped. ycal's switching and internal power in track are therefore
+read by OpenSTA from the activity of the same netlist in Icarus, with the
+kit's Liberty at the corner's supply, and its leakage is the idle current from
+the short ngspice transient that the macro bench already runs. At tt the
+Liberty gives 169 nW in a window and 21 nW between windows, so held track adds
+about 40 nW to the receive power, where the plan expected under 10 nW from
+30 fJ a flip-flop a cycle. The Liberty's internal energy of a clocked
+dfrbpq_1 is about 64 fJ a cycle, and between windows six flip-flops (the
+slot timer's low nibble and the reference reset synchroniser) still see every
+ref_clk edge and draw 15 of the 21 nW. Gating the reset synchroniser once it
+has released, or a third level of the slot timer, would save about 5 nW; neither is built.
