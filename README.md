@@ -112,11 +112,16 @@ match to a ring stage at a fixed bias (stage_match, 0.82 to 1.06) and the same
 under ten mismatch samples (stage_match_mismatch, 0.70 to 1.25), with a
 planted layout fault aimed at it.
 
-The drift of a code trimmed once is large: at a fixed code the ring runs 3.6
-to 3.8% faster per 10 K and 0.7 to 1.0% slower per 10 mV (`make drift` on
-c849abc, before the square-up change, `doc/drift.rst`), so a 12-bit run holds for only about 3.5 K or 15 to 20 mV of
-change after the trim. This is finding R20 of the design review, and it stands
-in `signoff/pending`.
+A code trimmed once drifts with temperature and supply (the drift rows, at
+the calibrated code of each corner), so track keeps it on target while the
+macro receives: ycal runs one 4096-period window in every eight, its clocks
+gated in between, discards a window that data, stby or pd disturbed, and
+steps the held code one LSB toward 1250 counts outside a dead band of 6
+counts, two LSB beyond 7. The track rows come from ycal's RTL with ytrim's
+cells around the model at each corner's fit, whose temperature term comes
+from the drift bench's runs (`make model-fit`), over a 1 K/s ramp across 0 to
+70 C with packets. A reference with a flat temperature coefficient is not
+built and stands in `signoff/pending` (finding R20).
 
 ![Timing core layout](doc/img/ycore_layout.png)
 
@@ -197,7 +202,8 @@ stock OpenROAD flow, `make model-fit` rewrites the committed model fits
 `model/fit/{tt,slow,fast}.txt`, `make run-length` records the model's longest
 clean run against frequency error and rate offset (`doc/run_length.rst`),
 `make drift` records the drift of a fixed code with supply and temperature
-(`doc/drift.rst`), `make crossed` runs the shortest bench of each block at the
+(`doc/drift.rst`), `make code-step` receives the pattern on transistors while
+the held code moves by the largest tracking step (`doc/code_step.rst`), `make crossed` runs the shortest bench of each block at the
 crossed corners (`doc/crossed_corners.rst`, last made on 7c5a995 with the
 balanced core: every judged row met at every crossing), `make tables` rebuilds the gm/ID and stage-delay tables,
 `make sizes` prints the first-cut sizes, and `make unit` runs the unit tests
