@@ -32,7 +32,7 @@ def main():
         ytrim = icarus.ytrim_verilog(workdir)
         sources = [icarus.ROOT / "benches" / "cal_tb.sv", icarus.ROOT / "rtl" / "ycal.sv",
                    icarus.MODEL, icarus.ROOT / "benches" / "ytrim_bus.sv",
-                   ytrim] + icarus.CELL_MODELS
+                   icarus.ROOT / "benches" / "logic_path.sv", ytrim] + icarus.CELL_MODELS
         binary = icarus.compile_bench(sources, workdir, "cal_tb")
         with ThreadPoolExecutor(max_workers=2) as pool:
             logs = dict(zip(CORNERS, pool.map(run, CORNERS)))

@@ -56,92 +56,29 @@ module cal_tb;
   // ---------------------------------------------------------------------------
   // Design
   // ---------------------------------------------------------------------------
+  reg        track = 1'b0;
+
   wire [7:0] trim_out;
   wire [7:0] c;
+  wire [7:0] cal_code;
+  wire       cal_load;
+  wire       cal_done;
+  wire       cal_timeout;
+  wire       search_mode;
   wire       rx_clk;
   wire       ddin_b;
   wire       rx_data;
   wire       model_rx_data;
   wire       cal_ref_clk;
   wire       cal_ring_clk;
-  wire       search_mode;
-  wire       gated_track;
-  wire [7:0] gated_held;
-  wire       gated_rx_data;
-  wire       gated_stby;
-  wire       gated_pd;
-  reg        track = 1'b0;
+  wire       cal_track;
+  wire [7:0] cal_held;
+  wire       cal_rx_data;
+  wire       cal_stby;
+  wire       cal_pd;
 
-  wire [7:0] core_code;
-  wire       core_load;
-  wire       core_done;
-  wire       core_timeout;
-
-  // ycal sees and drives unknowns while vddc is cut
-  wire       vddc_cal_en   = vddc_on ? cal_en       : 1'bx;
-  wire       vddc_ref_clk  = vddc_on ? cal_ref_clk  : 1'bx;
-  wire       vddc_ring_clk = vddc_on ? cal_ring_clk : 1'bx;
-  wire       vddc_track    = vddc_on ? gated_track  : 1'bx;
-  wire [7:0] vddc_held     = vddc_on ? gated_held   : 8'bx;
-  wire       vddc_rx_data  = vddc_on ? gated_rx_data : 1'bx;
-  wire       vddc_stby     = vddc_on ? gated_stby   : 1'bx;
-  wire       vddc_pd       = vddc_on ? gated_pd     : 1'bx;
-  wire [7:0] cal_code      = vddc_on ? core_code    : 8'bx;
-  wire       cal_load      = vddc_on ? core_load    : 1'bx;
-  wire       cal_done      = vddc_on ? core_done    : 1'bx;
-  wire       cal_timeout   = vddc_on ? core_timeout : 1'bx;
-
-  ycal u_cal (
-    .cal_en      (vddc_cal_en),
-    .track       (vddc_track),
-    .ref_clk     (vddc_ref_clk),
-    .ring_clk    (vddc_ring_clk),
-    .held_code   (vddc_held),
-    .rx_data     (vddc_rx_data),
-    .stby        (vddc_stby),
-    .pd          (vddc_pd),
-    .cal_code    (core_code),
-    .cal_load    (core_load),
-    .cal_done    (core_done),
-    .cal_timeout (core_timeout)
-  );
-
-  ytrim_bus u_trim (
-    .rx_clk       (rx_clk),
-    .ddin_b       (ddin_b),
-    .rx_data      (rx_data),
-    .trim_in      (trim_in),
-    .trim_load    (trim_load),
-    .rst_n        (rst_n),
-    .trim_out     (trim_out),
-    .cal_en       (cal_en),
-    .track        (track),
-    .stby         (stby),
-    .pd           (pd),
-    .search       (search_mode),
-    .ref_clk      (ref_clk),
-    .c            (c),
-    .cal_code     (cal_code),
-    .cal_load     (cal_load),
-    .cal_ref_clk  (cal_ref_clk),
-    .cal_ring_clk (cal_ring_clk),
-    .cal_track    (gated_track),
-    .cal_held     (gated_held),
-    .cal_rx_data  (gated_rx_data),
-    .cal_stby     (gated_stby),
-    .cal_pd       (gated_pd)
-  );
-
-  yamgate_model u_model (
-    .din     (din),
-    .code    (c),
-    .cal_en  (search_mode),
-    .stby    (stby),
-    .pd      (pd),
-    .rx_clk  (rx_clk),
-    .ddin_b  (ddin_b),
-    .rx_data (model_rx_data)
-  );
+  // search is a task here
+  logic_path u_logic (.search (search_mode), .*);
 
   // ---------------------------------------------------------------------------
   // Checks
@@ -190,7 +127,7 @@ module cal_tb;
   // Expected code from the model
   // ---------------------------------------------------------------------------
   function automatic real model_count(input integer code);
-    model_count = u_model.ring_hz(u_model.dac_a[code]) * WINDOW_PERIODS * REF_PERIOD_NS * 1e-9;
+    model_count = u_logic.u_model.ring_hz(u_logic.u_model.dac_a[code]) * WINDOW_PERIODS * REF_PERIOD_NS * 1e-9;
   endfunction
 
   // A window counts one ring cycle more or less than the model's frequency
@@ -275,71 +212,71 @@ module cal_tb;
     hold_moved = 1'b0;
     hold_watch = 1'b1;
     vddc_on    = 1'b0;
-    force u_cal.ref_reset_sync  = 'x;
-    force u_cal.ring_reset_sync = 'x;
-    force u_cal.ready_sync      = 'x;
-    force u_cal.state           = 'x;
-    force u_cal.ticks           = 'x;
-    force u_cal.result          = 'x;
-    force u_cal.bit_mask        = 'x;
-    force u_cal.window          = 'x;
-    force u_cal.finished        = 'x;
-    force u_cal.ref_timeout     = 'x;
-    force u_cal.cal_code        = 'x;
-    force u_cal.cal_load        = 'x;
-    force u_cal.cal_done        = 'x;
-    force u_cal.window_sync     = 'x;
-    force u_cal.heartbeat_sync  = 'x;
-    force u_cal.finished_sync   = 'x;
-    force u_cal.count           = 'x;
-    force u_cal.window_seen     = 'x;
-    force u_cal.ready           = 'x;
-    force u_cal.silence         = 'x;
-    force u_cal.ref_lost        = 'x;
-    force u_cal.slot_low        = 'x;
-    force u_cal.slot_high       = 'x;
-    force u_cal.busy            = 'x;
-    force u_cal.awake_sync      = 'x;
-    force u_cal.data_sync       = 'x;
-    force u_cal.data_last       = 'x;
-    force u_cal.stby_sync       = 'x;
-    force u_cal.pd_sync         = 'x;
-    force u_cal.spoiled         = 'x;
-    force u_cal.wake_sync       = 'x;
-    force u_cal.ring_awake      = 'x;
+    force u_logic.u_cal.ref_reset_sync  = 'x;
+    force u_logic.u_cal.ring_reset_sync = 'x;
+    force u_logic.u_cal.ready_sync      = 'x;
+    force u_logic.u_cal.state           = 'x;
+    force u_logic.u_cal.ticks           = 'x;
+    force u_logic.u_cal.result          = 'x;
+    force u_logic.u_cal.bit_mask        = 'x;
+    force u_logic.u_cal.window          = 'x;
+    force u_logic.u_cal.finished        = 'x;
+    force u_logic.u_cal.ref_timeout     = 'x;
+    force u_logic.u_cal.cal_code        = 'x;
+    force u_logic.u_cal.cal_load        = 'x;
+    force u_logic.u_cal.cal_done        = 'x;
+    force u_logic.u_cal.window_sync     = 'x;
+    force u_logic.u_cal.heartbeat_sync  = 'x;
+    force u_logic.u_cal.finished_sync   = 'x;
+    force u_logic.u_cal.count           = 'x;
+    force u_logic.u_cal.window_seen     = 'x;
+    force u_logic.u_cal.ready           = 'x;
+    force u_logic.u_cal.silence         = 'x;
+    force u_logic.u_cal.ref_lost        = 'x;
+    force u_logic.u_cal.slot_low        = 'x;
+    force u_logic.u_cal.slot_high       = 'x;
+    force u_logic.u_cal.busy            = 'x;
+    force u_logic.u_cal.awake_sync      = 'x;
+    force u_logic.u_cal.data_sync       = 'x;
+    force u_logic.u_cal.data_last       = 'x;
+    force u_logic.u_cal.stby_sync       = 'x;
+    force u_logic.u_cal.pd_sync         = 'x;
+    force u_logic.u_cal.spoiled         = 'x;
+    force u_logic.u_cal.wake_sync       = 'x;
+    force u_logic.u_cal.ring_awake      = 'x;
     #(CUT_NS);
-    release u_cal.ref_reset_sync;
-    release u_cal.ring_reset_sync;
-    release u_cal.ready_sync;
-    release u_cal.state;
-    release u_cal.ticks;
-    release u_cal.result;
-    release u_cal.bit_mask;
-    release u_cal.window;
-    release u_cal.finished;
-    release u_cal.ref_timeout;
-    release u_cal.cal_code;
-    release u_cal.cal_load;
-    release u_cal.cal_done;
-    release u_cal.window_sync;
-    release u_cal.heartbeat_sync;
-    release u_cal.finished_sync;
-    release u_cal.count;
-    release u_cal.window_seen;
-    release u_cal.ready;
-    release u_cal.silence;
-    release u_cal.ref_lost;
-    release u_cal.slot_low;
-    release u_cal.slot_high;
-    release u_cal.busy;
-    release u_cal.awake_sync;
-    release u_cal.data_sync;
-    release u_cal.data_last;
-    release u_cal.stby_sync;
-    release u_cal.pd_sync;
-    release u_cal.spoiled;
-    release u_cal.wake_sync;
-    release u_cal.ring_awake;
+    release u_logic.u_cal.ref_reset_sync;
+    release u_logic.u_cal.ring_reset_sync;
+    release u_logic.u_cal.ready_sync;
+    release u_logic.u_cal.state;
+    release u_logic.u_cal.ticks;
+    release u_logic.u_cal.result;
+    release u_logic.u_cal.bit_mask;
+    release u_logic.u_cal.window;
+    release u_logic.u_cal.finished;
+    release u_logic.u_cal.ref_timeout;
+    release u_logic.u_cal.cal_code;
+    release u_logic.u_cal.cal_load;
+    release u_logic.u_cal.cal_done;
+    release u_logic.u_cal.window_sync;
+    release u_logic.u_cal.heartbeat_sync;
+    release u_logic.u_cal.finished_sync;
+    release u_logic.u_cal.count;
+    release u_logic.u_cal.window_seen;
+    release u_logic.u_cal.ready;
+    release u_logic.u_cal.silence;
+    release u_logic.u_cal.ref_lost;
+    release u_logic.u_cal.slot_low;
+    release u_logic.u_cal.slot_high;
+    release u_logic.u_cal.busy;
+    release u_logic.u_cal.awake_sync;
+    release u_logic.u_cal.data_sync;
+    release u_logic.u_cal.data_last;
+    release u_logic.u_cal.stby_sync;
+    release u_logic.u_cal.pd_sync;
+    release u_logic.u_cal.spoiled;
+    release u_logic.u_cal.wake_sync;
+    release u_logic.u_cal.ring_awake;
     #1000 vddc_on = 1'b1;
     #(3 * REF_PERIOD_NS);
     hold_watch = 1'b0;
@@ -480,7 +417,7 @@ module cal_tb;
 
   initial begin
     void'($value$plusargs("corner=%s", corner));
-    wait (u_model.loaded === 1'b1);
+    wait (u_logic.u_model.loaded === 1'b1);
     find_expected();
     $display("%0s: expected code %0d, model counts %0.1f at %0d and %0.1f at %0d",
              corner, expected, model_count(expected), expected,

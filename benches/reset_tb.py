@@ -20,7 +20,7 @@ def main():
         ytrim = icarus.ytrim_verilog(workdir)
         sources = [icarus.ROOT / "benches" / "reset_tb.sv", icarus.ROOT / "rtl" / "ycal.sv",
                    icarus.MODEL, icarus.ROOT / "benches" / "ytrim_bus.sv",
-                   ytrim] + icarus.CELL_MODELS
+                   icarus.ROOT / "benches" / "logic_path.sv", ytrim] + icarus.CELL_MODELS
         binary = icarus.compile_bench(sources, workdir, "reset_tb")
         log = icarus.run_bench(binary, [f"+model={icarus.FITS / (CORNER + '.txt')}"],
                                workdir, "reset_tb")

@@ -38,70 +38,21 @@ module reset_tb;
   wire       cal_load;
   wire       cal_done;
   wire       cal_timeout;
+  wire       search;
   wire       rx_clk;
   wire       ddin_b;
   wire       rx_data;
   wire       model_rx_data;
   wire       cal_ref_clk;
   wire       cal_ring_clk;
-  wire       search;
   wire       cal_track;
   wire [7:0] cal_held;
   wire       cal_rx_data;
   wire       cal_stby;
   wire       cal_pd;
+  wire       vddc_on = 1'b1;
 
-  ycal u_cal (
-    .cal_en      (cal_en),
-    .track       (cal_track),
-    .ref_clk     (cal_ref_clk),
-    .ring_clk    (cal_ring_clk),
-    .held_code   (cal_held),
-    .rx_data     (cal_rx_data),
-    .stby        (cal_stby),
-    .pd          (cal_pd),
-    .cal_code    (cal_code),
-    .cal_load    (cal_load),
-    .cal_done    (cal_done),
-    .cal_timeout (cal_timeout)
-  );
-
-  ytrim_bus u_trim (
-    .rx_clk       (rx_clk),
-    .ddin_b       (ddin_b),
-    .rx_data      (rx_data),
-    .trim_in      (trim_in),
-    .trim_load    (trim_load),
-    .rst_n        (rst_n),
-    .trim_out     (trim_out),
-    .cal_en       (cal_en),
-    .track        (track),
-    .stby         (stby),
-    .pd           (pd),
-    .search       (search),
-    .ref_clk      (ref_clk),
-    .c            (c),
-    .cal_code     (cal_code),
-    .cal_load     (cal_load),
-    .cal_ref_clk  (cal_ref_clk),
-    .cal_ring_clk (cal_ring_clk),
-    .cal_track    (cal_track),
-    .cal_held     (cal_held),
-    .cal_rx_data  (cal_rx_data),
-    .cal_stby     (cal_stby),
-    .cal_pd       (cal_pd)
-  );
-
-  yamgate_model u_model (
-    .din     (din),
-    .code    (c),
-    .cal_en  (search),
-    .stby    (stby),
-    .pd      (pd),
-    .rx_clk  (rx_clk),
-    .ddin_b  (ddin_b),
-    .rx_data (model_rx_data)
-  );
+  logic_path u_logic (.*);
 
   // ---------------------------------------------------------------------------
   // Output bits

@@ -166,7 +166,7 @@ def main():
         ytrim = icarus.ytrim_verilog(workdir)
         sources = [icarus.ROOT / "benches" / "track_tb.sv", icarus.ROOT / "rtl" / "ycal.sv",
                    icarus.MODEL, icarus.ROOT / "benches" / "ytrim_bus.sv",
-                   ytrim] + icarus.CELL_MODELS
+                   icarus.ROOT / "benches" / "logic_path.sv", ytrim] + icarus.CELL_MODELS
         binary = icarus.compile_bench(sources, workdir, "track_tb")
         with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
             logs = dict(zip(CORNERS, pool.map(run, CORNERS)))

@@ -72,77 +72,25 @@ module track_tb;
   // ---------------------------------------------------------------------------
   wire [7:0] trim_out;
   wire [7:0] c;
+  wire [7:0] cal_code;
+  wire       cal_load;
+  wire       cal_done;
+  wire       cal_timeout;
+  wire       search_mode;
   wire       rx_clk;
   wire       ddin_b;
   wire       rx_data;
   wire       model_rx_data;
   wire       cal_ref_clk;
   wire       cal_ring_clk;
-  wire       search_mode;
-  wire       gated_track;
-  wire [7:0] gated_held;
-  wire       gated_rx_data;
-  wire       gated_stby;
-  wire       gated_pd;
-  wire [7:0] cal_code;
-  wire       cal_load;
-  wire       cal_done;
-  wire       cal_timeout;
+  wire       cal_track;
+  wire [7:0] cal_held;
+  wire       cal_rx_data;
+  wire       cal_stby;
+  wire       cal_pd;
 
-  // ycal sees cal_en unknown until vddc is up, so its flops start in reset
-  wire       vddc_cal_en = vddc_on ? cal_en : 1'bx;
-
-  ycal u_cal (
-    .cal_en      (vddc_cal_en),
-    .track       (gated_track),
-    .ref_clk     (cal_ref_clk),
-    .ring_clk    (cal_ring_clk),
-    .held_code   (gated_held),
-    .rx_data     (gated_rx_data),
-    .stby        (gated_stby),
-    .pd          (gated_pd),
-    .cal_code    (cal_code),
-    .cal_load    (cal_load),
-    .cal_done    (cal_done),
-    .cal_timeout (cal_timeout)
-  );
-
-  ytrim_bus u_trim (
-    .rx_clk       (rx_clk),
-    .ddin_b       (ddin_b),
-    .rx_data      (rx_data),
-    .trim_in      (trim_in),
-    .trim_load    (trim_load),
-    .rst_n        (rst_n),
-    .trim_out     (trim_out),
-    .cal_en       (cal_en),
-    .track        (track),
-    .stby         (stby),
-    .pd           (pd),
-    .search       (search_mode),
-    .ref_clk      (ref_clk),
-    .c            (c),
-    .cal_code     (cal_code),
-    .cal_load     (cal_load),
-    .cal_ref_clk  (cal_ref_clk),
-    .cal_ring_clk (cal_ring_clk),
-    .cal_track    (gated_track),
-    .cal_held     (gated_held),
-    .cal_rx_data  (gated_rx_data),
-    .cal_stby     (gated_stby),
-    .cal_pd       (gated_pd)
-  );
-
-  yamgate_model u_model (
-    .din     (din),
-    .code    (c),
-    .cal_en  (search_mode),
-    .stby    (stby),
-    .pd      (pd),
-    .rx_clk  (rx_clk),
-    .ddin_b  (ddin_b),
-    .rx_data (model_rx_data)
-  );
+  // search is a task here
+  logic_path u_logic (.search (search_mode), .*);
 
   // ---------------------------------------------------------------------------
   // Checks
@@ -165,8 +113,8 @@ module track_tb;
   real temp_now;
 
   function automatic real model_hz(input integer code, input real temp);
-    model_hz = u_model.ring_hz(u_model.dac_a[code])
-               * $exp(u_model.drift_temp_per_k * (temp - temp_fit));
+    model_hz = u_logic.u_model.ring_hz(u_logic.u_model.dac_a[code])
+               * $exp(u_logic.u_model.drift_temp_per_k * (temp - temp_fit));
   endfunction
 
   function automatic real model_error(input integer code, input real temp);
@@ -198,12 +146,12 @@ module track_tb;
   // an unknown DAC code counts as a full-scale error
   function automatic real frequency_error();
     if ($isunknown(c)) frequency_error = 1.0;
-    else               frequency_error = u_model.frequency_hz() / TARGET_HZ - 1.0;
+    else               frequency_error = u_logic.u_model.frequency_hz() / TARGET_HZ - 1.0;
   endfunction
 
   task automatic set_temperature(input real temp);
     temp_now = temp;
-    u_model.set_conditions(temp, vdd_fit);
+    u_logic.u_model.set_conditions(temp, vdd_fit);
   endtask
 
   // ---------------------------------------------------------------------------
@@ -269,7 +217,7 @@ module track_tb;
       check(cal_done === 1'b0, "cal_load with cal_done high");
     end
 
-  always @(posedge u_trim.u_trim.load)
+  always @(posedge u_logic.u_trim.u_trim.load)
     if (powered && trim_load !== 1'b1)
       check(cal_en === 1'b1, "latch strobe with cal_en low");
 
@@ -293,7 +241,7 @@ module track_tb;
     end
 
   function automatic real data_delay_ns();
-    data_delay_ns = u_model.scaled_ns(0.5 * (u_model.delay_rise_s + u_model.delay_fall_s));
+    data_delay_ns = u_logic.u_model.scaled_ns(0.5 * (u_logic.u_model.delay_rise_s + u_logic.u_model.delay_fall_s));
   endfunction
 
   // One packet from start_ns at a rate off by rate, with the bits placed
@@ -688,7 +636,7 @@ module track_tb;
     // reference run for the times of the window end and cal_done
     enter_from(old_code, stored, started);
     fork
-      @(negedge u_cal.window);
+      @(negedge u_logic.u_cal.window);
       #(WAIT_LIMIT_NS);
     join_any
     disable fork;
@@ -737,12 +685,12 @@ module track_tb;
 
   initial begin
     void'($value$plusargs("corner=%s", corner));
-    wait (u_model.loaded === 1'b1);
-    temp_fit = u_model.temp_c;
-    vdd_fit  = u_model.vdd_v;
+    wait (u_logic.u_model.loaded === 1'b1);
+    temp_fit = u_logic.u_model.temp_c;
+    vdd_fit  = u_logic.u_model.vdd_v;
     set_temperature(temp_fit);
     $display("%0s: fit at %0.1f C and %0.3f V, drift %0.5f /K", corner, temp_fit, vdd_fit,
-             u_model.drift_temp_per_k);
+             u_logic.u_model.drift_temp_per_k);
 
     // power-up with rst_n and cal_en low
     #1000 vddc_on = 1'b1;
