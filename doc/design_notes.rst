@@ -879,3 +879,14 @@ dfrbpq_1 is about 64 fJ a cycle, and between windows six flip-flops (the
 slot timer's low nibble and the reference reset synchroniser) still see every
 ref_clk edge and draw 15 of the 21 nW. Gating the reset synchroniser once it
 has released, or a third level of the slot timer, would save about 5 nW; neither is built.
+
+9.5 ycal's leakage with track
+-----------------------------
+
+Track took ycal from 287 to 511 cells (the slot timer, the synchronisers of
+rx_data, stby, pd and the ring domain's wake-up, the step arithmetic and three
+clock gates), and its idle current in reset rose from 48.5 to 80.5 nA at tt
+(macro bench at tt and +0.5% by signoff sim on commit c6729a8). Receive power with ycal idle
+is 240.6 nW against 300 nW, and 280.5 nW with track held, where the plan
+expected under 250 nW. ycal's leakage counts only while vddc is on, so a
+single track window every 8 s with vddc cut in between costs 148.2 nW.
