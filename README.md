@@ -129,7 +129,8 @@ built and stands in `signoff/pending` (finding R20).
 
 The project needs make, patch, ngspice 45, the IHP SG13G2 kit under
 `$PDK_ROOT`, KLayout (for the kit's PCells), Yosys with read_slang, Icarus
-Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the
+Verilog, OpenROAD and OpenSTA (`sta`) with the OpenROAD flow scripts under
+`$FLOW_HOME`, and the
 `signoff` command on the path; each command below first installs the Python
 packages it imports (numpy, pytest, matplotlib, gdstk) from PyPI through
 `make setup`. `signoff` is the project's sign-off: only a run that ends in
