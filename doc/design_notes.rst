@@ -256,7 +256,7 @@ ddin_b delay differed by 7.2 us (tt) to 10.7 us (fast) between the two din
 polarities, a one-bit run was up to 11% short or long, and rx_clk's duty
 cycle was 35 to 45%. No nanoamp stage can trip at mid-rail, because its
 switches carry microamps there, but at about 5 nA the NMOS switch (0.15/0.13)
-and the PMOS switch (0.30/0.50) need nearly equal |Vgs| at every corner
+and the PMOS switch (0.30/0.50) need nearly equal gate-source voltages at every corner
 (0.28 and 0.27 V at tt, 0.39 and 0.35 V at slow, 0.16 and 0.18 V at fast, from
 the gm/ID tables). The first stage is therefore split into a half that trips
 at the NMOS threshold and one that trips at vdd less the PMOS threshold, and

@@ -67,37 +67,45 @@ limit in percent of the limit at the worst corner.
 | pd_release_dac | max 2 % | 0.01672 | 0.08317 | 0.02986 | 95.8% | extracted ycore, other blocks schematic |
 | pd_release_period | max 2 % | 0.02479 | 0.08911 | 0.01213 | 95.5% | extracted ycore, other blocks schematic |
 | startup | max 2 % | 8.028e-05 | 0.001115 | 3.054e-05 | 99.9% | schematic (yref) |
-| rx_power | max 300 nW | 200.6 |  |  | 33.1% | extracted ycore, other blocks schematic, held code as levels |
+| rx_power | max 300 nW | 240.6 |  |  | 19.8% | extracted ycore, other blocks schematic, held code as levels |
 | pd_current | max 5 nA | 1.354 |  |  | 72.9% | extracted ycore, other blocks schematic |
-| pd_logic_leakage | stated (stretch) nA | 34.69 |  |  |  | extracted ycore, other blocks schematic |
-| standby_power | max 60 (stretch) nW | 72.67 |  |  | missed by 21.1% | extracted ycore, other blocks schematic |
+| pd_logic_leakage | stated (stretch) nA | 41.48 |  |  |  | extracted ycore, other blocks schematic |
+| standby_power | max 60 (stretch) nW | 74.23 |  |  | missed by 23.7% | extracted ycore, other blocks schematic |
 | cal_bench | max 0 checks | 0 |  |  | met | RTL with the held-code cells, model |
 | cal_reset | max 0 outputs | 0 |  |  | met | RTL with the held-code cells |
 | flow_violations | max 0 violations | 0 |  |  | met | routed gate-level netlist |
-| flow_setup | min 0 ns | 29517 |  |  | met | routed gate-level netlist |
-| flow_hold | min 0 ns | 0.1148 |  |  | met | routed gate-level netlist |
+| flow_setup | min 0 ns | 29516 |  |  | met | routed gate-level netlist |
+| flow_hold | min 0 ns | 0.1133 |  |  | met | routed gate-level netlist |
 | freq_high_slow_high_supply | min 11000 Hz |  | 11225 |  | 2.0% | extracted ycore, other blocks schematic |
 | freq_low_fast_low_supply | max 9000 Hz |  |  | 8492 | 5.6% | extracted ycore, other blocks schematic |
+| drift_temp | stated (stretch) % | 3.185 | 3.609 | 5.462 |  | extracted ycore, other blocks schematic |
+| drift_supply | stated (stretch) % | -0.8597 | -0.6559 | -1.019 |  | extracted ycore, other blocks schematic |
 | startup_mismatch | max 2 % |  | 0.0001729 |  | 100.0% | schematic (yref) |
 | held_code | max 0 checks | 0 | 0 | 0 | met | schematic with ycal's ports driven |
+| track_ramp_error | max 1.2 % | 1.088 |  |  | 9.3% | RTL with the held-code cells, model with drift terms |
+| track_packet_errors | max 0 bits | 0 |  |  | met | RTL with the held-code cells, model with drift terms |
+| track_entry_time | stated (stretch) s | 21.12 |  |  |  | RTL with the held-code cells, model with drift terms |
+| track_failures | max 0 checks | 0 |  |  | met | RTL with the held-code cells, model with drift terms |
+| rx_power_track | stated (stretch) nW | 280.5 | 114.8 | 4044 |  | extracted ycore, other blocks schematic, held code as levels |
+| rx_power_track_step | stated (stretch) nW | 148.2 | 77.22 | 786.7 |  | extracted ycore, other blocks schematic, held code as levels |
 <!-- end of results -->
 
-The table comes from the clean-clone CI run of commit 1592cfd
+The table comes from the clean-clone CI run of commit 004eaae
 (`env HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-21), which ended in
 SIGNOFF PASS for `signoff/yamgate.toml` and for `signoff/ycore.toml`, with
 every planted fault caught. The receive benches (macro, edge) simulate every
 analog block with the sampler and the ring clock gate, and present the held
 code to the DAC as ytrim's output levels; ytrim's static current and ycal's
 idle current come from short transients of their own netlists and are added
-to rx_power. The whole receiver with every cell of ytrim is kept as `make
-macro-whole` (0 bit errors, 199.2 nW at tt on bbce55c, datasheet Section 8).
-The commits after the run move three decks' control blocks into the shared
-helper, take the ytrim deck's ports from `spice/ytrim.spice` and build the
-reset and load pulses once (the generated decks were compared byte for byte
-with those of the run), let the datasheet filler read the post scripts' logs
-and mend the release plot; the unit tests ran on them, the sign-off did not. Stretch rows gate nothing: standby_power misses its 60 nW,
-and the others state their figures. The jitter row is an estimate from
-.noise, because ngspice has no periodic noise analysis.
+to rx_power. ycal's switching power in track comes from the activity of its
+gate-level netlist in Icarus with the kit's Liberty (datasheet Section 12). The
+whole receiver with every cell of ytrim is kept as `make macro-whole` (0 bit
+errors, 199.2 nW at tt on bbce55c, before track). The commits after the run
+change documents only. Stretch rows gate nothing: standby_power misses its
+60 nW, and the others state their figures. The jitter row is an estimate from
+.noise, because ngspice has no periodic noise analysis. With track, ycal has
+grown from 287 to 511 cells and leaks 80.5 nA in reset at tt where it leaked
+48.5, so rx_power is 240.6 nW where it was 200.6 (design notes, Section 9.5).
 
 The first sampling edge is judged against the centre of the delayed bit it
 samples, the midpoint of its two ddin_b edges for a one-bit run. With the
@@ -105,7 +113,7 @@ square-up chains' first stage split into two halves of opposite trip points
 (design notes, Section 3.11), din reaches ddin_b in 9.05 and 9.20 us at tt,
 9.56 and 9.34 us at slow and 7.93 and 9.23 us at fast for a rising and a
 falling din, and rx_clk is high for 51.4%, 51.3% and 52.2% of a period (edge
-bench of the same run).
+bench of the run of 004eaae).
 
 `signoff/ycore.toml` holds the drawn core's own rows: the delay stage's
 match to a ring stage at a fixed bias (stage_match, 0.82 to 1.06) and the same
@@ -155,47 +163,49 @@ it prints at the end with the run's wall and CPU time.
 
 ### Sign-off CPU time
 
-The clean-clone CI run of 1592cfd took 3178 s of wall time on 8 cores and 301
-CPU-minutes (user and system time of the run, from `times`), against CI's
-limit of 120 minutes and a budget of 200 CPU-minutes that aims at 150; the
-machine also ran a short plot script and one edge check for part of the run.
-`.ci/run` samples every process by the run folder it works in
+The clean-clone CI run of 004eaae took 1411 s of wall time and 130.5
+CPU-minutes (user and system time of the run, from `times`) on an 8-core AMD
+EPYC host (`nproc` 8), against CI's limit of 120 minutes and a budget of 200
+CPU-minutes on the slower host that aims at 150. CPU time differs between
+hosts by about 1.8 (170 and 301 CPU-minutes for nearly the same tree on two
+8-core hosts), so on the slower host this run would take about 235
+CPU-minutes. `.ci/run` samples every process by the run folder it works in
 (`yamgate/cputime.py`) and prints the table below, each bench summed over its
 corners and samples, and each planted fault's reruns apart.
 
 | Configuration | Bench | Runs | CPU-minutes |
 |---|---|---|---|
-| yamgate | macro | 6 | 103.8 |
-| yamgate | edge | 3 | 29.6 |
-| yamgate | ring | 3 | 29.4 |
-| yamgate | model | 3 | 26.0 |
-| yamgate | fault dac_offset_units (model) | 3 | 23.1 |
-| yamgate | fault dac_msb_copied (dac) | 20 | 17.0 |
-| yamgate | dac | 20 | 16.3 |
-| yamgate | ytrim | 3 | 14.2 |
-| yamgate | pdrel | 3 | 10.5 |
-| ycore | match | 13 | 8.6 |
-| yamgate | pdcur | 1 | 4.4 |
-| yamgate | startup | 26 | 4.0 |
-| yamgate | flow | 1 | 2.9 |
-| yamgate | range | 2 | 2.2 |
-| ycore | fault ycore_ddly_edge_strap (match) | 3 | 2.2 |
-| yamgate | standby | 1 | 1.2 |
-| yamgate | jitter | 3 | 0.4 |
-| yamgate | cal_tb and the ycal fault (reset_tb ran shorter than one sample) | 2 | 0.1 |
-| | builds, unit tests, DRC and the benches' own Python | | 2.5 |
-| | sampled in all | | 298.5 |
+| yamgate | macro | 6 | 44.0 |
+| yamgate | edge | 3 | 10.4 |
+| yamgate | ring | 3 | 10.2 |
+| yamgate | model | 3 | 9.2 |
+| yamgate | fault dac_offset_units (model) | 3 | 8.4 |
+| yamgate | ytrim | 3 | 7.9 |
+| yamgate | fault dac_msb_copied (dac) | 20 | 6.7 |
+| yamgate | dac | 20 | 6.5 |
+| yamgate | drift | 3 | 4.4 |
+| yamgate | pdrel | 3 | 3.6 |
+| ycore | match | 13 | 3.5 |
+| yamgate | fault ycal_track_wrong_way (track) | 1 | 2.7 |
+| yamgate | pdcur | 1 | 2.5 |
+| yamgate | flow | 1 | 2.2 |
+| yamgate | track | 1 | 1.6 |
+| yamgate | startup | 26 | 1.5 |
+| ycore | fault ycore_ddly_edge_strap (match) | 3 | 0.9 |
+| yamgate | range | 2 | 0.8 |
+| yamgate | standby | 1 | 0.5 |
+| yamgate | jitter | 3 | 0.1 |
+| yamgate | fault ycal_timeout_loads (cal_tb) | 1 | 0.0 |
+| yamgate | cal_tb | 1 | 0.0 |
+| | outside the run folders | | 0.9 |
+| | sampled in all | | 128.4 |
 
-On a 2-core machine `signoff run` keeps two benches running, so the sign-off
-takes about its CPU time over two, 150 minutes, which is longer than its
-longest chain (one macro run, about 17 CPU-minutes), and longer than CI's 120
-minutes: the sign-off would not finish there. The clean-clone run of f317ff1
-took 594 CPU-minutes; the receive benches without ytrim's static cells, the
-shorter free-running runs and decks and the calibration without edge times
-cut it, while the balanced square-up chains (27 more transistors on the most
-active nodes) and the receive runs' 100 us later start added back. The
-attempts are recorded in the design notes (Sections 5.5 to 5.7), and the
-budget stays open in `signoff/pending`.
+Track added the drift bench (4.4), the track bench with its planted fault
+(4.3) and a longer ytrim deck. On a 2-core machine `signoff run` keeps two
+benches running, so the sign-off takes about its CPU time over two: about 65
+minutes on this host and about 118 minutes on the slower one, at CI's limit
+of 120. The attempts to cut it are recorded in the design notes (Sections 5.5
+to 5.7), and the budget stays open in `signoff/pending`.
 
 Other targets, outside the sign-off: `make macro-whole` receives the macro bench's pattern at +0.5% rate on the whole `yamgate_rx`, every cell of ytrim included, at tt on the extracted core, `make logic` runs the calibration
 testbench and the reset test in Icarus, `make flow` takes ycal through the
