@@ -38,8 +38,6 @@ module yamgate_model (
   real drift_temp_per_k;
   real drift_vdd_per_v;
   bit  drifts = 1'b0;
-  real temp_now;
-  real vdd_now;
   real drift = 1.0;
 
   // ---------------------------------------------------------------------------
@@ -151,8 +149,6 @@ module yamgate_model (
     end
     if (!(ring_hz(dac_a[0]) > 100.0 && ring_hz(dac_a[255]) < 1e6))
       garbled("ring law gives no plausible frequency");
-    temp_now = temp_c;
-    vdd_now  = vdd_v;
     loaded = 1'b1;
   end
 
@@ -164,9 +160,7 @@ module yamgate_model (
     wait (loaded);
     if (!drifts)
       garbled("the fit holds no drift terms, so it runs at its own temperature and supply");
-    temp_now = temp;
-    vdd_now  = vdd;
-    drift    = $exp(drift_temp_per_k * (temp - temp_c) + drift_vdd_per_v * (vdd - vdd_v));
+    drift = $exp(drift_temp_per_k * (temp - temp_c) + drift_vdd_per_v * (vdd - vdd_v));
   endtask
 
   // ---------------------------------------------------------------------------

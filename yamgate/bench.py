@@ -51,13 +51,12 @@ RECEIVE_TIMEOUT_S = 4200
 
 # ytrim holding a code
 YTRIM_SPICE = sim.ROOT / "spice" / "ytrim.spice"
+YAMGATE_SPICE = sim.ROOT / "spice" / "yamgate.spice"
 YTRIM_STOP_S = 30e-6
 YTRIM_WINDOW_S = 10e-6
 
-# ycal held in reset, and the levels that ytrim gates into it
+# ycal held in reset
 YCAL_NETLIST = sim.ROOT / "build" / "ycal" / "ycal.spice"
-YCAL_LEVELS = (["cal_track"] + [f"cal_held{bit}" for bit in range(8)]
-               + ["cal_rx_data", "cal_stby", "cal_pd"])
 YCAL_STOP_S = 30e-6
 YCAL_WINDOW_S = 10e-6
 YCAL_STEP_S = 1e-6
@@ -194,15 +193,12 @@ def macro_deck(setup, code, din_points, stop, raw, saves, title):
     calibration = [f"cal_code{bit}" for bit in range(8)] + ["cal_load"]
     idle = "\n".join(f"Rcal{index}  cal_low  {name}  {LOGIC_OHM:g}"
                      for index, name in enumerate(calibration))
-    pins = ("din pd stby cal_en track rst_n " + " ".join(f"trim_in{bit}" for bit in range(8))
-            + " trim_load " + " ".join(f"trim_out{bit}" for bit in range(8))
-            + " ref_clk " + " ".join(calibration)
-            + " cal_ref_clk cal_ring_clk " + " ".join(YCAL_LEVELS)
-            + " rx_clk rx_data vdda vddd vddc 0")
+    ports, _ = netlist.read_subckt(YAMGATE_SPICE.read_text(), "yamgate_rx")
+    pins = " ".join("0" if port == "vss" else port for port in ports)
     return f"""{title}
 {setup.header}
 {setup.netlist}
-.include {sim.ROOT / 'spice' / 'yamgate.spice'}
+.include {YAMGATE_SPICE}
 
 * supplies ramped from zero, one ammeter each
 Vvdda  vdda  0  {supply}
