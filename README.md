@@ -101,7 +101,10 @@ to rx_power. ycal's switching power in track comes from the activity of its
 gate-level netlist in Icarus with the kit's Liberty (datasheet Section 12). The
 whole receiver with every cell of ytrim is kept as `make macro-whole` (0 bit
 errors, 199.2 nW at tt on bbce55c, before track). The commits after the run
-change documents and the datasheet's plot script only. Stretch rows gate nothing: standby_power misses its
+change documents, the datasheet's plot script, the whole-receiver deck's port
+list (now read from `spice/yamgate.spice`, the generated deck byte for byte
+the same) and an unread variable of the model; the unit tests and the Icarus
+benches ran on them, the sign-off did not. Stretch rows gate nothing: standby_power misses its
 60 nW, and the others state their figures. The jitter row is an estimate from
 .noise, because ngspice has no periodic noise analysis. With track, ycal has
 grown from 287 to 511 cells and leaks 80.5 nA in reset at tt where it leaked
